@@ -1,0 +1,44 @@
+# ilmfastrail: build, main job and tests.
+#   make        the main job: the whole bench at tt (schematic) and its plot, docs/whole_tt.png
+#   make test   pytest, then `signoff run` on each configuration in signoff/
+#   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
+#   make sizing the gm/ID and delay tables (build/sizing/)
+# Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP := build/rtl/sar_trim_cosim.vvp
+RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
+WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
+
+.PHONY: all rtl whole-tt test pytest signoff sizing clean
+
+all: docs/whole_tt.png
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+whole-tt: $(VVP)
+	signoff sim signoff/ldo.toml whole --corner tt --samples 0 -j $(JOBS)
+
+docs/whole_tt.png: whole-tt benches/plot_whole.py
+	$(PYTHON) benches/plot_whole.py $(WHOLE_TT) $@
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VVP)
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS); done
+
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+	$(PYTHON) sizing/lvlshift_delay.py --out build/sizing
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+* line: VIN 4.5 V then 5.5 V at 800 uA, run mode, at the corner's process and temperature
+* VIN holds 4.5 V to 30 us, ramps to 5.5 V in 10 us, holds to 70 us.
+* line_mv = |mean over [65, 70] us - mean over [25, 30] us|
+.param vdd=5 vlogic=1.8 ibias=5u
+.include ../cells/ilmfastrail.spice
+.include run_mode.inc
+VVIN vin_s 0 pwl(0 4.5 30u 4.5 40u 5.5)
+RVIN vin_s vin 1
+ILOAD vout 0 800u
+.tran 20n 70u 0 100n
+.meas tran vlo avg v(vout) from=25u to=30u
+.meas tran vhi avg v(vout) from=65u to=70u
+.meas tran line_mv param='abs(vhi - vlo)*1e3'
+.end

@@ -1,0 +1,148 @@
+"""Start-up figures of the whole bench: the rail's settling time and peak after calibration.
+
+The window is [DONE, first load edge): DONE's first rise through half the logic supply, and the
+first instant the load current leaves zero. Counting the run's own load edges would charge the
+start-up with the load step's dip (a 0 -> 400 uA edge from no load), so they are left out.
+  final       mean of the output over the window's last 5 us (time-weighted)
+  t_start_us  from DONE to the instant the output enters final +- 25 mV for good (nan if it
+              is still outside at the window's end)
+  peak_v      the highest output inside the window
+The measure fails (raises) if DONE never rises, if the window is shorter than 20 us, or if the
+waveform file is missing or garbled.
+
+Used as the whole bench's post script: reads whole.txt (ngspice wrdata pairs: time and v(vout),
+v(done), i(vls) the load current, v(cal), v(en)) from $SIGNOFF_DIR and prints "name = value" lines.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+BAND_V = 0.025
+FINAL_SPAN_S = 5e-6
+MIN_WINDOW_S = 20e-6
+LOAD_THRESHOLD_A = 1e-6
+
+
+class MeasureError(ValueError):
+    """The waveform does not allow the measurement."""
+
+
+def first_rise(t, v, level):
+    """Time of the first upward crossing of level, interpolated; raises if there is none."""
+    t, v = _checked(t, v)
+    above = v >= level
+    if above[0]:
+        raise MeasureError("the signal starts above the level, so it has no first rise")
+    hits = np.nonzero(above)[0]
+    if hits.size == 0:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    i = hits[0]
+    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+
+
+def first_departure(t, x, threshold):
+    """First time |x| exceeds threshold, interpolated; None if it never does."""
+    t, x = _checked(t, x)
+    hits = np.nonzero(np.abs(x) > threshold)[0]
+    if hits.size == 0:
+        return None
+    i = hits[0]
+    if i == 0:
+        return float(t[0])
+    a0, a1 = abs(x[i - 1]), abs(x[i])
+    return t[i - 1] + (threshold - a0) * (t[i] - t[i - 1]) / (a1 - a0)
+
+
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop]."""
+    t, v = _checked(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"the span {start:g} to {stop:g} s lies outside the data")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, v)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def settle_time(t, v, start, stop, final, band):
+    """Time from start to the instant v enters final +- band for good, inside [start, stop).
+
+    None if the output is still outside the band at the window's end: it never settled there."""
+    t, v = _checked(t, v)
+    inside = (t >= start) & (t < stop)
+    tw, vw = t[inside], v[inside]
+    if tw.size < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    out = np.abs(vw - final) > band
+    if not out.any():
+        return 0.0
+    i = np.nonzero(out)[0][-1]
+    if i == tw.size - 1:
+        return None
+    edge = final + math.copysign(band, vw[i] - final)
+    t_in = tw[i] + (edge - vw[i]) * (tw[i + 1] - tw[i]) / (vw[i + 1] - vw[i])
+    return float(t_in - start)
+
+
+def startup(t, vout, done, iload, logic_level):
+    """(t_start_s, peak_v, final_v, t_done_s, t_edge_s) of one run."""
+    t, vout = _checked(t, vout)
+    _, done = _checked(t, done)
+    _, iload = _checked(t, iload)
+    if not logic_level > 0:
+        raise MeasureError("the logic level must be positive")
+    t_done = first_rise(t, done, logic_level / 2)
+    after = t >= t_done
+    t_edge = first_departure(t[after], iload[after], LOAD_THRESHOLD_A)
+    t_edge = float(t[-1]) if t_edge is None else t_edge
+    if t_edge - t_done < MIN_WINDOW_S:
+        raise MeasureError(f"the window from DONE to the first load edge is {1e6 * (t_edge - t_done):.1f} us, under 20 us")
+    final = window_mean(t, vout, t_edge - FINAL_SPAN_S, t_edge)
+    inside = (t >= t_done) & (t < t_edge)
+    peak = float(np.max(vout[inside]))
+    return settle_time(t, vout, t_done, t_edge, final, BAND_V), peak, final, t_done, t_edge
+
+
+def read_wrdata(path, columns):
+    """The columns of an ngspice wrdata file of (time, value) pairs: [t, y1, y2, ...]."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise MeasureError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} in {data.shape[0]} rows")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def _checked(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal, one-dimensional, and hold two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the data hold a NaN or an infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
+    t, vout, done, iload, _cal, _en = read_wrdata(os.path.join(folder, "whole.txt"), 5)
+    t_start, peak, final, t_done, t_edge = startup(t, vout, done, iload, level)
+    # A rail that never settles in the window has no settling time: nan is judged as unmeasured.
+    print(f"t_start_us = {'nan' if t_start is None else f'{1e6 * t_start:.4f}'}")
+    print(f"startup_settled = {0 if t_start is None else 1}")
+    print(f"peak_v = {peak:.5f}")
+    print(f"startup_final_v = {final:.5f}")
+    print(f"startup_window_us = {1e6 * (t_edge - t_done):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

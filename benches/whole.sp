@@ -1,0 +1,69 @@
+* whole: the regulator and its logic at one corner: power-up, enable, calibration, start-up, load
+*
+* Timeline. Supplies ramp in 1 us from 0. CLK (100 kHz, 1.8 V, 5 ns edges through 50 Ohm) rises at
+* 3, 13, 23 us, ... EN stays low for those three edges (the operating condition that makes the
+* logic's state known) and rises at ten = 25 us. DONE is due at the eighth edge after EN (103 us).
+* Load: 0 until ten + 110 us, 400 uA, then 800 uA at ten + 125 us (100 ns edges); stop at ten + 140 us.
+* tmax 50 ns; the sources' edges are breakpoints.
+* Figures: t_cal_us (EN to DONE), t_start_us and peak_v (benches/startup.py, inside [DONE, first load
+* edge), against the mean of that window's last 5 us), vout_400_v and vout_800_v (means of the last
+* 5 us of each load), iq_ua (VIN current less the load, the larger of the two), i18_ua (VDD18
+* current at 800 uA), code (the trim code found), en_margin_us (EN's rise after the third rising
+* CLK edge: the logic's operating condition, positive when kept).
+.param vdd=5 vlogic=1.8 ibias=5u
+.param ten=25u tl1={ten+110u} tl2={ten+125u} tstop={ten+140u}
+.include ../cells/ilmfastrail.spice
+.include ../rtl/sar_trim_io.spice
+
+* the regulator first, so that mismatch sample k draws the same die as in the untrimmed bench
+XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
+XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done sar_trim_io
+
+* supplies and references (real source impedances)
+VVIN vin_s 0 pwl(0 0 1u {vdd})
+RVIN vin_s vin 1
+VV18 v18_s 0 pwl(0 0 1u {vlogic})
+RV18 v18_s vdd18 1
+VREF vref_s 0 pwl(0 0 1u 1.2)
+RREF vref_s vref 1k
+IBIAS vin ibias pwl(0 0 1u {ibias})
+VCLK clk_s 0 pulse(0 {vlogic} 3u 5n 5n 4.995u 10u)
+RCLK clk_s clk 50
+VEN en_s 0 pwl(0 0 {ten} 0 {ten+5n} {vlogic})
+REN en_s en 50
+
+* load: 10 pF and the stepped current (VLS, 0 V, reads the load current for the post script)
+CL vout 0 10p
+VLS vout vl 0
+ILOAD vl 0 pwl(0 0 {tl1} 0 {tl1+100n} 400u {tl2} 400u {tl2+100n} 800u)
+
+.tran 10n {tstop} 0 50n
+
+.meas tran t_clk3 when v(clk)={vlogic/2} rise=3
+.meas tran t_en when v(en)={vlogic/2} rise=1
+.meas tran en_margin_us param='(t_en - t_clk3)*1e6'
+.meas tran t_cal_s trig v(en) val={vlogic/2} rise=1 targ v(done) val={vlogic/2} rise=1
+.meas tran t_cal_us param='t_cal_s*1e6'
+.meas tran vout_400_v avg v(vout) from={tl2-5u} to={tl2}
+.meas tran vout_800_v avg v(vout) from={tstop-5u} to={tstop}
+.meas tran ivin400 avg i(vvin) from={tl2-5u} to={tl2}
+.meas tran ivin800 avg i(vvin) from={tstop-5u} to={tstop}
+.meas tran iq_ua param='max(-ivin400*1e6 - 400, -ivin800*1e6 - 800)'
+.meas tran iv18 avg i(vv18) from={tstop-5u} to={tstop}
+.meas tran i18_ua param='-iv18*1e6'
+.meas tran b0 find v(trim0) at={tstop}
+.meas tran b1 find v(trim1) at={tstop}
+.meas tran b2 find v(trim2) at={tstop}
+.meas tran b3 find v(trim3) at={tstop}
+.meas tran b4 find v(trim4) at={tstop}
+.meas tran b5 find v(trim5) at={tstop}
+.meas tran code param='(b0>vlogic/2?1:0)+(b1>vlogic/2?2:0)+(b2>vlogic/2?4:0)+(b3>vlogic/2?8:0)+(b4>vlogic/2?16:0)+(b5>vlogic/2?32:0)'
+
+.control
+run
+wrdata whole.txt v(vout) v(done) i(vls) v(cal) v(en)
+quit
+.endc
+.end

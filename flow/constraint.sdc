@@ -1,0 +1,29 @@
+# sar_trim: timing constraints. The product clocks it at 100 kHz; it is timed at 10 ns so that the
+# slack says something about the logic, with 5% derates early and late on cells and nets.
+current_design sar_trim
+
+set period 10.0
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_clock_transition 0.15 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# EN (the system's enable) and CMP (the level shifter's comparator output, settled a period
+# before it is sampled) are timed as clocked inputs, 20% of the period after the clock; the
+# outputs go to kit buffers in front of the analog blocks, 20% of the period before the next edge.
+set inputs  [get_ports {en cmp}]
+set outputs [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
+set_load 0.01 $outputs
+set_input_delay  -clock clk -max [expr {0.2 * $period}] $inputs
+set_input_delay  -clock clk -min 0.5 $inputs
+set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
+set_output_delay -clock clk -min 0.0 $outputs
+set_max_transition 1.5 [current_design]

@@ -1,0 +1,127 @@
+"""Tests of the whole bench's start-up measurement (benches/startup.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import startup as su  # noqa: E402
+
+US = 1e-6
+T_DONE = 100 * US
+T_EDGE = 135 * US
+LEVEL = 1.8
+
+
+def run(vout_of_t, t_done=T_DONE, t_edge=T_EDGE, stop=165 * US, step=10e-9):
+    t = np.arange(0, stop, step)
+    done = np.where(t >= t_done, LEVEL, 0.0)
+    iload = np.where(t >= t_edge, 400e-6, 0.0)
+    return t, vout_of_t(t), done, iload
+
+
+def exponential(tau, v0=1.2, v1=3.3):
+    return lambda t: np.where(t < T_DONE, v0, v1 - (v1 - v0) * np.exp(-(t - T_DONE) / tau))
+
+
+def test_first_order_settling_has_known_time():
+    tau = 2 * US
+    t_start, peak, final, t_done, t_edge = su.startup(*run(exponential(tau)), LEVEL)
+    expected = tau * math.log(2.1 / 0.025)  # from 1.2 V to within 25 mV of 3.3 V
+    assert t_start == pytest.approx(expected, rel=0.01)
+    assert final == pytest.approx(3.3, abs=1e-6)
+    assert peak == pytest.approx(3.3, abs=1e-4)
+    assert t_done == pytest.approx(T_DONE, abs=20e-9)
+    assert t_edge == pytest.approx(T_EDGE, abs=20e-9)
+
+
+def test_settling_time_scales_with_tau():
+    fast = su.startup(*run(exponential(1 * US)), LEVEL)[0]
+    slow = su.startup(*run(exponential(2 * US)), LEVEL)[0]
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_late_excursion_after_load_edge_does_not_move_it():
+    base = exponential(2 * US)
+    clean = su.startup(*run(base), LEVEL)
+    dip = lambda t: base(t) - np.where((t > T_EDGE) & (t < T_EDGE + 1 * US), 0.1, 0.0)
+    dipped = su.startup(*run(dip), LEVEL)
+    assert dipped[0] == pytest.approx(clean[0], rel=1e-9)
+    assert dipped[1] == pytest.approx(clean[1], rel=1e-9)
+
+
+def test_excursion_inside_window_moves_it():
+    base = exponential(2 * US)
+    bump = lambda t: base(t) + np.where((t > 120 * US) & (t < 121 * US), 0.2, 0.0)
+    t_start, peak, *_ = su.startup(*run(bump), LEVEL)
+    assert t_start == pytest.approx(21 * US, abs=50e-9)
+    assert peak == pytest.approx(3.5, abs=1e-3)
+
+
+def test_overshoot_and_undershoot_are_both_caught():
+    up = lambda t: np.where(t < T_DONE, 1.2, 3.3 + 0.1 * np.exp(-(t - T_DONE) / (3 * US)))
+    down = lambda t: np.where(t < T_DONE, 1.2, 3.3 - 0.1 * np.exp(-(t - T_DONE) / (3 * US)))
+    t_up, peak_up, *_ = su.startup(*run(up), LEVEL)
+    t_down, peak_down, *_ = su.startup(*run(down), LEVEL)
+    assert t_up == pytest.approx(3 * US * math.log(4), rel=0.01)
+    assert t_down == pytest.approx(t_up, rel=0.01)
+    assert peak_up == pytest.approx(3.4, abs=1e-3)
+    assert peak_down < 3.3
+
+
+def test_peak_is_the_highest_in_either_order():
+    first = lambda t: exponential(1 * US)(t) + np.where((t > 115 * US) & (t < 116 * US), 0.15, 0) + np.where((t > 120 * US) & (t < 121 * US), 0.05, 0)
+    second = lambda t: exponential(1 * US)(t) + np.where((t > 115 * US) & (t < 116 * US), 0.05, 0) + np.where((t > 120 * US) & (t < 121 * US), 0.15, 0)
+    assert su.startup(*run(first), LEVEL)[1] == pytest.approx(3.45, abs=1e-3)
+    assert su.startup(*run(second), LEVEL)[1] == pytest.approx(3.45, abs=1e-3)
+
+
+def test_missing_done_fails():
+    t, vout, done, iload = run(exponential(2 * US))
+    with pytest.raises(su.MeasureError):
+        su.startup(t, vout, np.zeros_like(done), iload, LEVEL)
+
+
+def test_short_window_fails():
+    with pytest.raises(su.MeasureError):
+        su.startup(*run(exponential(2 * US), t_edge=T_DONE + 15 * US), LEVEL)
+
+
+def test_not_settled_at_window_end_has_no_time():
+    # still rising at the first load edge: 3.3 V, then 0.2 V more over the window's last 5 us
+    drifting = lambda t: np.where(t < T_DONE, 1.2, 3.3 + np.clip((t - 130 * US) / (5 * US), 0, 1) * 0.2)
+    t_start, peak, final, *_ = su.startup(*run(drifting), LEVEL)
+    assert t_start is None
+    assert final == pytest.approx(3.4, abs=1e-3)
+    assert peak == pytest.approx(3.5, abs=1e-3)
+
+
+def test_garbled_inputs_fail(tmp_path):
+    t, vout, done, iload = run(exponential(2 * US))
+    with pytest.raises(su.MeasureError):
+        su.startup(t[:-1], vout, done, iload, LEVEL)
+    bad = vout.copy()
+    bad[50] = np.nan
+    with pytest.raises(su.MeasureError):
+        su.startup(t, bad, done, iload, LEVEL)
+    with pytest.raises(su.MeasureError):
+        su.read_wrdata(tmp_path / "absent.txt", 3)
+    garbled = tmp_path / "whole.txt"
+    garbled.write_text("0 1 0 2\n1e-9 1 1e-9 x\n")
+    with pytest.raises(su.MeasureError):
+        su.read_wrdata(garbled, 3)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(su.MeasureError):
+        su.read_wrdata(short, 3)
+
+
+def test_wrdata_round_trip(tmp_path):
+    t, vout, done, iload = run(exponential(2 * US), step=50e-9)
+    path = tmp_path / "whole.txt"
+    np.savetxt(path, np.column_stack([t, vout, t, done, t, iload]))
+    read = su.read_wrdata(path, 3)
+    assert np.allclose(read[1], vout) and np.allclose(read[3], iload)
