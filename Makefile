@@ -3,6 +3,8 @@
 #   make test   pytest, then `signoff run` on each configuration in signoff/
 #   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
 #   make sizing the gm/ID and delay tables (build/sizing/)
+#   make crossings  the short benches and the whole bench at the range crossings (outside CI),
+#               results recorded by hand in docs/crossings.md
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
 PYTHON ?= python3
@@ -12,7 +14,7 @@ VVP := build/rtl/sar_trim_cosim.vvp
 RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
-.PHONY: all rtl whole-tt test pytest signoff sizing clean
+.PHONY: all rtl whole-tt test pytest signoff sizing crossings clean
 
 all: docs/whole_tt.png
 
@@ -39,6 +41,14 @@ signoff: $(VVP)
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/lvlshift_delay.py --out build/sizing
+
+CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc,sf_hot,fs_cold
+
+crossings: $(VVP)
+	mkdir -p build
+	cat signoff/ldo.toml benches/crossing_corners.toml > build/crossings.toml
+	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -63,6 +63,9 @@ ILOAD vl 0 pwl(0 0 {tl1} 0 {tl1+100n} 400u {tl2} 400u {tl2+100n} 800u)
 
 .control
 run
+* MC's threshold shift (mV): sample k must show the same value here and in the untrimmed bench
+let dvt_mc_mv = @m.xdut.xfvf.xmc.msky130_fd_pr__pfet_g5v0d10v5[delvto]*1e3
+print dvt_mc_mv
 wrdata whole.txt v(vout) v(done) i(vls) v(cal) v(en)
 quit
 .endc

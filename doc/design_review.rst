@@ -2,7 +2,7 @@ Second review of the plan: cases that held
 ===========================================
 
 Two cases were raised against the plan by reading it; both held, and each is now a row of the
-project's own configuration (signoff/ldo.toml). Figures are from the schematic, run 2 of
+project's own configuration (signoff/ldo.toml). Figures are from the schematic, the sign-off run of
 ``signoff run signoff/ldo.toml``.
 
 1. The logic could start with EN already high

@@ -24,8 +24,8 @@ the amplifier's offset at power-up, with the amplifier itself as the comparator.
 ## Results
 
 Every figure below is from the **schematic** (all four analog blocks as transistors, with junction
-areas and estimated wire loads; no block is drawn or extracted yet), made by run 2:
-`signoff run signoff/ldo.toml` on this tree, corners tt (5.0 V, 27 C), ss_hot (4.5 V, 125 C, high
+areas and estimated wire loads; no block is drawn or extracted yet), made by
+`signoff run signoff/ldo.toml` on this tree (the run that .ci/run makes; "the sign-off run" below), corners tt (5.0 V, 27 C), ss_hot (4.5 V, 125 C, high
 R and C), ss_cold (4.5 V, -40 C, high R and C), ff_cold (5.5 V, -40 C, low R and C); mismatch rows
 with 8 fixed-seed samples at each corner. "Worst" is the worst value over the corners (and samples).
 
@@ -54,7 +54,8 @@ with 8 fixed-seed samples at each corner. "Worst" is the worst value over the co
 The specification judges the load-step, settling, rejection and phase-margin rows with the error
 amplifier drawn and extracted; ea is not drawn yet, so those rows stand in signoff/pending as met on
 the schematic only. Block rows (ea gain 84.6 dB at worst, trim step 0.522 to 0.531 mV, range
-+-16.44 mV at worst; level-shifter run current 0.35 uA at worst) are in the same run's table.
++-16.44 mV at worst; level-shifter run current 0.35 uA at worst) are in the same run's table
+(build/signoff/ldo/spec/table.md after a run).
 
 The whole bench at tt (`make`): supplies rise at 0 to 1 us; the logic's state is unknown until its
 third clock edge (23 us), so the rail may come up untrimmed until then; EN at 25 us; six decisions;
@@ -81,9 +82,17 @@ sign-off and the project writes no check of its own for what it checks. Its last
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
 signoff/pending, the list of open items that CI prints; this tree ends in SIGNOFF OPEN.
 
-CI wall time (.ci/run on a clean clone, 8 cores): see the last line that .ci/run prints; run 2 of
-`signoff run` took 2 min 23 s on 8 cores. One whole-bench mismatch sample at ss_cold took 15.5 s of
-ngspice (run 1, six runs in parallel).
+CI wall time: .ci/run on a clean clone with an empty HOME took 193 s on 8 cores (pytest and the
+sign-off run; .ci/run prints its own time on its last line). One whole-bench mismatch sample at
+ss_cold took 15.5 s of ngspice (an earlier sign-off run of the same bench, six runs in parallel).
+
+Mismatch sample k is the same die in the whole and the untrimmed benches: the regulator is the first
+instance of both decks, and both print fvf's MC threshold shift (dvt_mc_mv); the eight tt samples
+read the same values in both (0.82, 2.42, 2.54, -1.73, -2.83, 2.82, -3.25, -3.32 mV).
+
+The crossings of the ranges (fast and hot at low supply, slow and cold against low passives, fast
+and cold against high passives, sf hot, fs cold) are run by `make crossings`, outside CI; every
+block kept working and every binding row held there: docs/crossings.md.
 
 ## Operating conditions
 
@@ -105,7 +114,8 @@ ngspice (run 1, six runs in parallel).
   and the start-up measurement (startup.py). sizing/: gm/ID and delay tables.
 - tests/: pytest; tests/cases/ (the co-simulation deck), tests/faults/ (planted faults, each a patch
   that signoff applies to a copy).
-- docs/: design notes (failures, cause, fix), the review table (DR1 to DR9); doc/design_review.rst.
+- docs/: design notes (failures, cause, fix), the review table (DR1 to DR9), the crossings;
+  doc/design_review.rst (cases raised on the plan that held, and the rows that now guard them).
 - The reference design cited in the plan, "Design of a 5 V-to-3.3 V Fast-Transient
   Flipped-Voltage-Follower LDO for GaN Gate Driver Applications", reports 16.2 dB of rejection at
   100 kHz; this design is not derived from it.

@@ -15,7 +15,7 @@ that now stands in the sources. Figures are from the schematic (no block is draw
 3. **The weak pull-up alone could not hold MP off on a fast VIN ramp** (a case raised on the plan: Cf
    ties X to VOUT, so a 30 nA pull-up lets VOUT reach about 4 V). Fix: the clamp MCL (w/l 2/0.5, on by
    default) holds X at VIN from the first volt of the ramp until IBIAS flows; seq bench, cases 1 to 5,
-   from all nodes discharged: the rail stays at or below 3.30 V (run 2 of signoff/ldo.toml, all corners).
+   from all nodes discharged: the rail stays at or below 3.30 V (the sign-off run of signoff/ldo.toml, all corners).
 
 ## ea (cells/ea.spice)
 4. **Offset moved 1.5 mV/V with VIN.** The NMOS cascode on the mirror's diode side had Vds = VIN - 1.6 V;
@@ -28,7 +28,7 @@ that now stands in the sources. Figures are from the schematic (no block is draw
    drive; in the whole bench one sample (seed 7) searched to code 0 and stayed 13.6 mV high at every
    corner. Fix: input units 10/2, replica 20/4, folding sinks as series stacks, replica mirror 4/16:
    offset sigma 2.25 mV, step sigma 11 %, every sample's correction inside the range with 10.5 mV to
-   spare; trimmed output 3.2964 to 3.3013 V over 32 samples (run 2).
+   spare; trimmed output 3.2964 to 3.3013 V over 32 samples (the sign-off run).
 7. **The block bench took 2 minutes under the sign-off's start-up file.** `ngbehavior=hsa` starts every
    .dc point with gmin stepping. Fix: a bench servo finds each balance point in one operating point.
 8. **Figures printed empty.** ngspice control vectors vanish with the plot that made them. Fix: results
