@@ -82,10 +82,10 @@ sign-off and the project writes no check of its own for what it checks. Its last
 verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
 signoff/pending, the list of open items that CI prints; this tree ends in SIGNOFF OPEN.
 
-CI wall time: .ci/run on a clean clone with an empty HOME took 193 s and 216 s in two runs on 8
-cores (pytest and the
-sign-off run; .ci/run prints its own time on its last line). One whole-bench mismatch sample at
-ss_cold took 15.5 s of ngspice (an earlier sign-off run of the same bench, six runs in parallel).
+CI wall time: .ci/run on a clean clone with an empty HOME took 193 s and 216 s in two runs on
+8 cores (pytest and the sign-off run; .ci/run prints its own time on its last line). One
+whole-bench mismatch sample at ss_cold took 15.5 s of ngspice (an earlier sign-off run of the same
+bench, six runs in parallel).
 
 Mismatch sample k is the same die in the whole and the untrimmed benches: the regulator is the first
 instance of both decks, and both print fvf's MC threshold shift (dvt_mc_mv); the eight tt samples
