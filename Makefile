@@ -4,7 +4,9 @@
 #   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
 #   make sizing the gm/ID and delay tables (build/sizing/)
 #   make crossings  the short benches and the whole bench at the range crossings (outside CI),
-#               results recorded by hand in docs/crossings.md
+#               results recorded by hand in docs/crossings.md. It exits non-zero as things stand:
+#               --corner also holds the rows stated at tt alone to the crossings, and ea_current
+#               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see docs/crossings.md.
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
 PYTHON ?= python3
@@ -47,8 +49,10 @@ CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc,sf_hot,fs_cold
 crossings: $(VVP)
 	mkdir -p build
 	cat signoff/ldo.toml benches/crossing_corners.toml > build/crossings.toml
+	@# the log first, then its text: a pipe into tee would hide a failed run's exit status
 	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq \
-		--corner $(CROSSINGS) --samples 0 -j $(JOBS) | tee build/crossings.log
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) > build/crossings.log; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -44,9 +44,10 @@ Every block kept working at each crossing, and every binding row held (worst val
 | seq_peak | 3.299116 V (ff_cold_highrc seqcase=1) |
 | en_after_reset_edges | 2 us (ff_hot_lowv) |
 
-Rows stated at typical alone are not binding here: the quiescent current read 124.2 uA at
-ff_hot_lowv (limit 130 uA at tt), and the error amplifier's own current 34.1 uA there (its budget,
-32 uA, is a tt figure). The stretch row for a 20 mV undershoot was missed at sf_hot (21.3 mV), as it
+Rows stated at typical alone are not binding here, but `signoff sim --corner` holds them to these
+corners too, so the run (and `make crossings`) exits non-zero: the error amplifier's own current read
+34.1 uA at ff_hot_lowv against its 32 uA budget, which is a tt figure; the quiescent current read
+124.2 uA there (limit 130 uA, at tt). The stretch row for a 20 mV undershoot was missed at sf_hot (21.3 mV), as it
 is at ss_hot. Also run, with the supply alone moved to the ripple bench's span (signoff sim
 signoff/ldo.toml loop loadstep ripple --at vdd=4.3,5.7 at the four sign-off corners): undershoot
 24.6 mV and overshoot 21.1 mV at ss_hot 4.3 V, rejection 57.1 dB at ss_hot 5.7 V, pm_global 83.0 deg,
