@@ -72,13 +72,13 @@ RCAL cals CAL_HV 2k
 VCALB calbs 0 {vdd}
 RCALB calbs CALB_HV 2k
 
-XEA VIN 0 IBIAS NB VREF FB VSET AOUT T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 CAL_HV CALB_HV ea
+XEA VIN 0 IBIAS VREF FB VSET AOUT T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 CAL_HV CALB_HV ea
 
 CAOUT AOUT 0 10f
 VVOUT vout 0 3.3
 VF f 0 0.9
 XMC f VSET vout vout sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
-CNB NB 0 0.2p
+CNB IBIAS 0 0.2p
 
 .control
 * Results are kept in control variables (set x = $&vec): vectors live in the plot that made them.

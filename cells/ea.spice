@@ -43,17 +43,16 @@
 * PC 2.5, replica 2.5: 30 uA by design, 28 uA simulated (the series pairs run a little under half);
 * IBIAS (5 uA) excluded.
 * Junction areas: 5 V diffusion 0.29 um beyond the gate: ad = as = w * 0.29, pd = ps = 2 (w + 0.29).
-* Ports IBIAS and NB are one net (the bias diode's drain and gate), joined by the wire VNB.
-.subckt ea VIN VSS IBIAS NB VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMB0 TRIMB1
+* IBIAS is the bias diode's drain and gate; fvf mirrors it from the top level.
+.subckt ea VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMB0 TRIMB1
 + TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV
 
 * ---- bias ----------------------------------------------------------------------------------------
-* MNB: the bias diode, IBIAS lands here; fvf mirrors NB with identical w=4 l=2 units. gm/ID ~ 8 at 5 uA.
-XMNB IBIAS NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VNB IBIAS NB 0
-* PB branch: two NB units in series (an l=4 copy of the unit) = 2.5 uA into the PMOS diode MPB.
-XMNP1 PB NB SP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNP2 SP1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MNB: the bias diode, IBIAS lands here; fvf mirrors IBIAS with identical w=4 l=2 units. gm/ID ~ 8 at 5 uA.
+XMNB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PB branch: two bias units in series (an l=4 copy of the unit) = 2.5 uA into the PMOS diode MPB.
+XMNP1 PB IBIAS SP1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNP2 SP1 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPB: PMOS unit w/l = 4/4 at 2.5 uA (0.63 uA/um, gm/ID ~ 6): long for matching, Vsd,sat ~ 0.3 V.
 XMPB PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NC: one PB unit (2.5 uA) into a weak NMOS diode, w/l = 1/8: NC ~ 1.49 V = Vgs(MN3/4) + ~0.42 V,
@@ -61,11 +60,11 @@ XMPB PB PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 * 1.62 V DAC gates keep >= 1.06 V of Vgs.
 XMPN NC PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNC NC NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PC: 2.5 uA (two NB units in series) out of a weak PMOS diode, w/l = 1/4: Vsg ~ 1.75 V
+* PC: 2.5 uA (two bias units in series) out of a weak PMOS diode, w/l = 1/4: Vsg ~ 1.75 V
 * = Vsg(MP5/6) + ~0.6 V, the Vsd of MP3/MP4 (> Vsd,sat ~ 0.25 V).
 XMPC PC PC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNP3 PC NB SP2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNP4 SP2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNP3 PC IBIAS SP2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNP4 SP2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- tail: four PB units, 10 uA into CS; Vsd ~ 1.8 V at VIN 4.3 V (CS ~ 2.5 V at ss_cold) -------
 XMT1 CS PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,26 +85,26 @@ XM2B FLB INN CS CS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 p
 XM2C FLB INN CS CS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XM2D FLB INN CS CS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* ---- folding sinks: a side, four stacks of two NB units in series (2.5 uA a stack, 10 uA), so 64 um2
+* ---- folding sinks: a side, four stacks of two bias units in series (2.5 uA a stack, 10 uA), so 64 um2
 * at gm/ID ~ 6: the sinks' mismatch was the largest offset term with two plain units (16 um2 at
 * gm/ID ~ 8). Offset sigma now 2.3 mV (16 samples, tt). Vds,sat ~ 0.25 V, FL 0.31..0.56 V.
-* Typed out by cells/ea_arrays.py (sinks): XMS{s}{k}T FL{s} NB S{s}{k} and XMS{s}{k}B S{s}{k} NB VSS, s = A, B; k = 1..4.
-XMSA1T FLA NB SA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA1B SA1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA2T FLA NB SA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA2B SA2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA3T FLA NB SA3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA3B SA3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA4T FLA NB SA4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSA4B SA4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB1T FLB NB SB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB1B SB1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB2T FLB NB SB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB2B SB2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB3T FLB NB SB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB3B SB3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB4T FLB NB SB4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB4B SB4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Typed out by cells/ea_arrays.py (sinks): XMS{s}{k}T FL{s} IBIAS S{s}{k} and XMS{s}{k}B S{s}{k} IBIAS VSS, s = A, B; k = 1..4.
+XMSA1T FLA IBIAS SA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA1B SA1 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2T FLA IBIAS SA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA2B SA2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3T FLA IBIAS SA3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA3B SA3 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA4T FLA IBIAS SA4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSA4B SA4 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB1T FLB IBIAS SB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB1B SB1 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB2T FLB IBIAS SB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB2B SB2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB3T FLB IBIAS SB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB3B SB3 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB4T FLB IBIAS SB4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB4B SB4 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- NMOS cascodes, 4.5 uA, w/l = 4/1 (1.1 uA/um, gm/ID ~ 12, gm*ro ~ 250) ----------------------
 XMN3 LMC NC FLA VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -164,6 +163,8 @@ XNDU15 NU NU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 * from VREF), RA = one unit VREF -> VREFM, RB = 72 units VREFM -> VSS: dV = VREF / 73. The ratio of
 * equal units sets the step; the sheet corner does not. The 72 XRB lines are a regular chain typed
 * out by cells/ea_arrays.py (divider): XRB{k} RB{k-1} RB{k} VSS ..., k = 1..72, with RB0 = VREFM and RB72 = VSS.
+* dummies: one unit at each end of the array, shorted to VSS
+XRDA VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRA VREF VREFM VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRB1 VREFM RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=80
@@ -237,6 +238,7 @@ XRB69 RB68 RB69 VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRB70 RB69 RB70 VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRB71 RB70 RB71 VSS sky130_fd_pr__res_high_po w=0.69 l=80
 XRB72 RB71 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
+XRDB VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=80
 
 * ---- trim DAC: bit k = 2^k units (FLA when TRIMk = 1, FLB when TRIMBk = 1) ----------------------
 XT0_0 FLA FLB NU TRIM0 TRIMB0 VSS ea_tu
@@ -317,19 +319,6 @@ XMPD VSET CAL_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * ---- Cg: 42 x 42 um MIM, ~3.6 pF (2 fF/um2 + edges) ----------------------------------------------
 XCG VSET VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
-* ---- estimated wire capacitance (met1/met2, ~0.1 fF/um of route) --------------------------------
-CWINN INN VSS 10f
-CWVREF VREF VSS 15f
-CWCS CS VSS 5f
-CWFLA FLA VSS 20f
-CWFLB FLB VSS 20f
-CWLM LM VSS 5f
-CWLMC LMC VSS 3f
-CWAOUT AOUT VSS 5f
-CWVSET VSET VSS 5f
-CWNU NU VSS 20f
-CWPB PB VSS 10f
-CWNB NB VSS 5f
 .ends ea
 
 * ea_tu: one trim unit. MU sinks Iu (a copy of the XNDU unit diodes); MA steers it from FLA when

@@ -1,7 +1,7 @@
 """Types out the two regular arrays of cells/ea.spice (generated lines, committed in that file).
 
   sinks    the folding-node sinks, four series stacks a side (s = A, B; k = 1..4):
-           XMS{s}{k}T FL{s} NB S{s}{k} VSS ... and XMS{s}{k}B S{s}{k} NB VSS VSS ...
+           XMS{s}{k}T FL{s} IBIAS S{s}{k} VSS ... and XMS{s}{k}B S{s}{k} IBIAS VSS VSS ...
   divider  the trim unit-current divider's lower leg, 72 equal res_high_po units from VREFM to VSS:
            XRB{k} RB{k-1} RB{k} VSS ..., RB0 = VREFM, RB72 = VSS
 
@@ -19,8 +19,8 @@ def sinks():
     lines = []
     for side in "AB":
         for k in range(1, 5):
-            lines.append(f"XMS{side}{k}T FL{side} NB S{side}{k} VSS {NFET}")
-            lines.append(f"XMS{side}{k}B S{side}{k} NB VSS VSS {NFET}")
+            lines.append(f"XMS{side}{k}T FL{side} IBIAS S{side}{k} VSS {NFET}")
+            lines.append(f"XMS{side}{k}B S{side}{k} IBIAS VSS VSS {NFET}")
     return lines
 
 

@@ -9,9 +9,9 @@
 * Local loop: inside fvf (VOUT -> MC -> F -> MN -> X -> MP -> VOUT).
 .subckt ilmfastrail VIN VSS VOUT VDD18 VREF IBIAS CMP CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5
-XEA VIN VSS IBIAS NB VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+XEA VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV ea
-XFVF VIN VSS NB VSET VOUT fvf
+XFVF VIN VSS IBIAS VSET VOUT fvf
 XDIV VOUT FBD VSS div
 XLS VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV lvlshift
 * global-loop probe: a 0 V source, a wire in every analysis, at the amplifier's FB input,
@@ -19,7 +19,7 @@ XLS VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV lvlshift
 VPG FB FBD 0
 * estimated wire capacitance between blocks (met2/met3, ~0.1 fF/um)
 CWVSET VSET VSS 20f
-CWNB NB VSS 30f
+CWNB IBIAS VSS 30f
 CWAOUT AOUT VSS 10f
 CWCAL CAL_HV VSS 20f
 CWCALB CALB_HV VSS 20f
