@@ -3,6 +3,7 @@
 #   make test   pytest, then `signoff run` on each configuration in signoff/
 #   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
 #   make sizing the gm/ID and delay tables (build/sizing/)
+#   make gds    the drawn error amplifier, build/gds/ea.gds (layout/ea.py)
 #   make crossings  the short benches and the whole bench at the range crossings (outside CI),
 #               results recorded by hand in docs/crossings.md. It exits non-zero as things stand:
 #               --corner also holds the rows stated at tt alone to the crossings, and ea_current
@@ -16,7 +17,7 @@ VVP := build/rtl/sar_trim_cosim.vvp
 RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
-.PHONY: all rtl whole-tt test pytest signoff sizing crossings clean
+.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean
 
 all: docs/whole_tt.png
 
@@ -37,12 +38,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VVP)
+signoff: $(VVP) gds
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS); done
 
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/lvlshift_delay.py --out build/sizing
+
+gds:
+	$(PYTHON) layout/ea.py build/gds/ea.gds
 
 CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc,sf_hot,fs_cold
 
