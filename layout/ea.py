@@ -155,7 +155,7 @@ def ring_pin(box, side, y, net):
     return x
 
 
-def up(net, x, y0, y1, hi="m3"):
+def up(net, x, y0, y1):
     """A met3 line at x from a met2 track at y0 to y1 (a via2 at y0)."""
     lay.via("v2", x, y0, net)
     lay.vw("m3", x, y0, y1, net)
@@ -187,7 +187,6 @@ def quad(x0, y0):
         for d in (row[0], row[-1]):
             bridge(d, "T", "L")
             bridge(d, "B", "L")
-    ys = out["VREF"] + out["INN"]
     lay.vw("m3", box[2] - 0.7, out["VREF"][0], out["VREF"][1], "VREF")
     lay.vw("m3", box[0] + 0.7, out["INN"][0], out["INN"][1], "INN")
     for y in out["VREF"]:
@@ -413,8 +412,8 @@ def diodes(x0, y0):
         (0, [("n4x16", mosfet("RD1", "RD1", "VSS", "VSS"))])], "n", "VSS")
     *units, (nd2,), (nd1,) = rows
     out = {"box": box}
-    xl, xr = box[0] + 0.6, box[2] - 0.6
-    out["NU"], out["VSS"] = [], []
+    xl = box[0] + 0.6
+    out["NU"] = []
     for row in units:
         for d in row:
             bridge(d, "T", "L")
@@ -537,7 +536,6 @@ def divider(xc, yc):
     heads = [lay.devs["res"].heads[2 * i:2 * i + 2] for i in range(75)]   # (bottom, top) of each
     box = lambda h: tuple(snap(v + o) for v, o in zip(h, (xc, yc, xc, yc)))  # noqa: E731
     heads = [(box(b), box(t)) for b, t in heads]
-    names = ["VSS", "VREF", "VREFM"] + [f"RB{k}" for k in range(1, 72)] + ["VSS"]
     nets = [("VSS", "VSS"), ("VREF", "VREFM")]           # (bottom, top) of XRDA, XRA
     for k in range(1, 73):                              # XRBk at index k + 1: RB(k-1) -> RBk
         a, b = ("VREFM" if k == 1 else f"RB{k - 1}"), ("VSS" if k == 72 else f"RB{k}")
@@ -710,7 +708,6 @@ def floorplan():
     lay.vw("m3", c["FB"][0], c["FB"][1], 99.3, "FB")
     # RD1 and NU between the replica, the diodes and the trim array
     nd1, nd2 = nd["nd1"], nd["nd2"]
-    bridge(nd1, "T", "R")
     for d in (nd1, nd2):
         gates("RD1", [d], "T", x_to=X_RD1)
         lay.via("v2", X_RD1, d.cy("T"), "RD1")
@@ -740,9 +737,8 @@ def floorplan():
     lay.hw("m2", 130.0, ring_pin(m["box"], "right", 130.0, "VIN"), ring_pin(t["box"], "left", 130.0, "VIN"), "VIN")
     lay.label("VIN", "m1", t["box"][0] + 0.145, 131.0)
     lay.label("IBIAS", "m2", 6.0, s["IBIAS"][0])
-    for net, x in tr["right"].items():
-        if net != "NU":
-            lay.label(net, "m3", x, tr["y_hi"] - 3.0 if False else tr["box"][1] + 30.0)
+    for k, (net, x) in enumerate(n for n in tr["right"].items() if n[0] != "NU"):
+        lay.label(net, "m3", x, tr["box"][1] + 8.0 + 4.0 * k)   # staggered, to read in the plot
 
 
 if __name__ == "__main__":
