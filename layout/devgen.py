@@ -1,8 +1,4 @@
-"""Device cells for layout/ea.py: each distinct device is drawn once by the kit's own Magic generators.
-
-generate(DEVICES, folder) writes folder/NAME.gds for every entry, in one batch Magic run, unless the
-folder already holds them from the same list (a stamp file keeps the list they were made from).
-"""
+"""Kit device generation through Magic."""
 import os
 import subprocess
 

@@ -1,7 +1,4 @@
-"""Drawing primitives for layout/ea.py: placed kit devices, wires, vias, taps, wells and labels on
-SKY130, each shape tagged with the net it carries so that check() can find shorts, spacing errors and
-opens on the metals before Magic and netgen do. Nothing here routes: every wire is placed by the caller.
-"""
+"""Layout drawing primitives."""
 import math
 from collections import defaultdict
 

@@ -1,23 +1,4 @@
-"""ea: the error amplifier of ilmfastrail (cells/ea.spice), drawn with gdstk on SKY130's 5 V devices.
-
-    python3 layout/ea.py [OUT.gds]        (make gds: build/gds/ea.gds)
-
-Every device comes from the kit's Magic generators (layout/devgen.py, made once each under
-build/gds/dev/); this script places the copies and wires them, block by block, like the floorplan:
-
-    +------------------------------+  +------------------+
-    | TAIL  (VIN well)  MIRROR     |  |  Cg: 2 x 2 MIM   |
-    | QUAD  (CS well)   CASCODES   |  |  21 x 21 um      |
-    | SINKS  REPLICA (RS well)  ND |  +------------------+
-    |                              |  | VREF divider     |
-    | TRIM  (63 units + dummies)   |  | 75 x res_high_po |
-    +------------------------------+  +------------------+
-
-Layers: met1 inside devices, met2 runs across (tracks over the rows), met3 runs up and down, met4 runs
-across between blocks and joins Cg. Shared wells: the input quad on CS, the replica on RS, the tail
-and the mirror on VIN; every NMOS block sits in a VSS tap ring. check() (layout/draw.py) looks for
-shorts, spacing errors and opens on the metals before Magic does.
-"""
+"""Error amplifier layout (gdstk)."""
 import os
 import sys
 

@@ -1,9 +1,4 @@
-"""Plot a GDS cell's main layers to a PNG (default: build/gds/ea.gds -> doc/ea_layout.png).
-
-    python3 layout/plot_layout.py [IN.gds] [OUT.png] [--zoom x0,y0,x1,y1]
-
-The title line says that this script made the picture.
-"""
+"""Layout plot: generates doc/ea_layout.png."""
 import argparse
 import os
 
