@@ -1,26 +1,59 @@
 * seq: power sequencing with the logic, from all nodes discharged (uic); the rail must never pass 3.6 V
 *
-* Cases (row condition seqcase):
+* Sequences (row condition seqcase; cases 6 to 10 and 11 to 15 repeat 1 to 5):
 *   1  VIN first, 0 -> {vdd} in 1 us; VDD18, IBIAS at 100 us; EN low
 *   2  VIN first, 0 -> {vdd} in 10 us; VDD18, IBIAS at 100 us; EN tied to VDD18 (high from the start)
 *   3  VIN first, 0 -> {vdd} in 100 us; VDD18, IBIAS at 100 us, while VIN still ramps; EN low
 *   4  VDD18, IBIAS first; VIN 0 -> {vdd} in 10 us at 100 us; EN low
 *   5  VDD18, IBIAS first; VIN 0 -> {vdd} in 1 us at 100 us; EN tied to VDD18
+* Logic state at power-up:
+*   1 to 5    none: the logic starts with no initial value, as in every other bench
+*   6 to 10   woken with DONE = 1 and code 111111 (the highest rail), EN samples high
+*   11 to 15  woken with DONE = 1 and code 000000, EN samples high
+* The woken state is a bench-only preload through the wake pins of rtl/sar_trim_cosim.sv; with
+* EN low the logic leaves it at the third rising CLK edge after VDD18, with EN high it keeps it.
 * IBIAS is drawn from VIN as in every bench; before VIN it flows from VIN's source at 0 V.
-* Figures: peak_v (highest output over the run), vout_end_v (output at the end), case.
+* Figures: peak_v (highest output over the run), vout_end_v (output at the end), case, and the
+* logic's DONE and code 0.5 us after VDD18 is valid, before its first clock edge (woken_done,
+* woken_code).
 .param vdd=5 vlogic=1.8 ibias=5u seqcase=1
-.param vinfirst={seqcase <= 3 ? 1 : 0}
-.param trise={seqcase == 1 ? 1u : (seqcase == 3 ? 100u : (seqcase == 5 ? 1u : 10u))}
+.param sequence={seqcase - 5*floor((seqcase - 1)/5)}
+.param wakeup={floor((seqcase - 1)/5)}
+.param vinfirst={sequence <= 3 ? 1 : 0}
+.param trise={sequence == 1 ? 1u : (sequence == 3 ? 100u : (sequence == 5 ? 1u : 10u))}
 .param tvin={vinfirst ? 1n : 100u}
 .param t18={vinfirst ? 100u : 1n}
-.param enhigh={(seqcase == 2) || (seqcase == 5) ? 1 : 0}
+.param enhigh={(sequence == 2) || (sequence == 5) ? 1 : 0}
 .include ../cells/ilmfastrail.spice
 .include ../rtl/sar_trim_io.spice
+
+* the logic with its wrapper's wake pins driven: WAKE and the code from the case
+.subckt sar_trim_woken VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE WAKE WC5 WC4 WC3 WC2 WC1 WC0
+XPINS VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
++ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
++ sar_trim_pins
+AWAKE [WAKE WC5 WC4 WC3 WC2 WC1 WC0] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] sar_wake
+.model sar_wake adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
+ASAR [clk_d en_d cmp_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
++ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d] sar_logic
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"] delay=0.4n
+.ends sar_trim_woken
 
 XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
 XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done sar_trim_io
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done wake wc5 wc4 wc3 wc2 wc1 wc0 sar_trim_woken
+
+* wake request: a bench setting, not a signal, so it is valid from time 0
+VWAKE wake 0 {wakeup > 0 ? vlogic : 0}
+VWC5 wc5 0 {wakeup == 1 ? vlogic : 0}
+VWC4 wc4 0 {wakeup == 1 ? vlogic : 0}
+VWC3 wc3 0 {wakeup == 1 ? vlogic : 0}
+VWC2 wc2 0 {wakeup == 1 ? vlogic : 0}
+VWC1 wc1 0 {wakeup == 1 ? vlogic : 0}
+VWC0 wc0 0 {wakeup == 1 ? vlogic : 0}
 
 VVIN vin_s 0 pwl(0 0 {tvin} 0 {tvin+trise} {vdd})
 RVIN vin_s vin 1
@@ -39,4 +72,13 @@ CL vout 0 10p
 .meas tran peak_v max v(vout) from=0 to=250u
 .meas tran vout_end_v find v(vout) at=250u
 .meas tran case param='seqcase'
+.meas tran d_woken find v(done) at={t18+1.5u}
+.meas tran b0 find v(trim0) at={t18+1.5u}
+.meas tran b1 find v(trim1) at={t18+1.5u}
+.meas tran b2 find v(trim2) at={t18+1.5u}
+.meas tran b3 find v(trim3) at={t18+1.5u}
+.meas tran b4 find v(trim4) at={t18+1.5u}
+.meas tran b5 find v(trim5) at={t18+1.5u}
+.meas tran woken_done param='d_woken > vlogic/2 ? 1 : 0'
+.meas tran woken_code param='(b0>vlogic/2?1:0)+(b1>vlogic/2?2:0)+(b2>vlogic/2?4:0)+(b3>vlogic/2?8:0)+(b4>vlogic/2?16:0)+(b5>vlogic/2?32:0)'
 .end

@@ -3,6 +3,7 @@
 * on every pin that an analog block or the bench drives or reads, so no bridge drives a
 * transistor gate of an analog block, and the bench's sources see real gate loads.
 *   CLK, EN, CMP -> kit buf_1 -> adc_bridge -> d_cosim (rtl/sar_trim_cosim.sv)
+*   VSS -> adc_bridge -> the wrapper's wake pins (bench-only, low: no preload)
 *   d_cosim -> dac_bridge -> kit buf_2 -> TRIM0..5, TRIMB0..5, CAL
 *   d_cosim -> dac_bridge -> DONE (observed only)
 * The model needs build/rtl/sar_trim_cosim.vvp, built from the project's root by
@@ -11,6 +12,24 @@
 * Kit cells' pins in the kit's order: A VGND VNB VPB VPWR X.
 .subckt sar_trim_io VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
+XPINS VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
++ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
++ sar_trim_pins
+* the wrapper's bench-only wake pins, tied low: no preload
+AWAKE [VSS VSS VSS VSS VSS VSS VSS] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] sar_tie
+.model sar_tie adc_bridge in_low={vlogic/2} in_high={vlogic/2}
+ASAR [clk_d en_d cmp_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
++ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d] sar_logic
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"] delay=0.4n
+* delay 0.4 ns: about a dfxtp_1's clock-to-Q into a buffer's input at tt, 1.8 V.
+.ends sar_trim_io
+
+* sar_trim_pins: the kit cells and bridges around the logic. Its last 17 ports are the logic's
+* digital pins, so that a bench can drive the wrapper's wake pins (benches/seq.sp).
+.subckt sar_trim_pins VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
++ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
 
 * --- inputs: kit buffers, then one threshold at vlogic/2 (no 'unknown' band, so a 5 ns edge
 * --- can't give the Verilog a 0->x->1 double edge) ---------------------------------------------
@@ -20,11 +39,6 @@ XBCMP CMP VSS VSS VDD18 VDD18 cmp_b sky130_fd_sc_hd__buf_1    ; comparator from 
 AIN [clk_b en_b cmp_b] [clk_d en_d cmp_d] sar_in
 .model sar_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
 * 20 ps: only event latency; the buffers above carry the pins' real delay and load.
-
-* --- the logic: pins in the wrapper's order (first pin = MSB of the vector) ---------------------
-ASAR [clk_d en_d cmp_d] [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d] sar_logic
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"] delay=0.4n
-* delay 0.4 ns: about a dfxtp_1's clock-to-Q into a buffer's input at tt, 1.8 V.
 
 * --- outputs: dac_bridge (ideal level, 0/vlogic, vlogic/2 while unknown), then kit buffers -----
 AOB [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d]
@@ -61,4 +75,4 @@ CWB3  TRIMB3 VSS 3f
 CWB4  TRIMB4 VSS 3f
 CWB5  TRIMB5 VSS 3f
 CWCAL CAL    VSS 3f
-.ends sar_trim_io
+.ends sar_trim_pins
