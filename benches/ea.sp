@@ -20,13 +20,29 @@
 *   iq_ua              VIN current less IBIAS at the code-32 balance (operating point)
 *   ugf_mhz            frequency where |V(VSET)/V(FB)| / 2.75 = 1 (AC at the code-32 balance): the
 *                      global loop's crossover estimate (VSET to VOUT a follower, divider 1/2.75)
+* Cal mode (CAL_HV = VIN, CALB_HV = 0, the level shifter's CAL high), code 100000: AOUT is the comparator.
+* A DC servo current into AOUT holds CMP at VDD18/2 (the comparator's trip) in the operating point;
+* a 1e9 s low-pass keeps it out of the AC analysis, in which a current injected into AOUT gives Z(f).
+*   aout_r_gohm        |Z| at 10 Hz, AOUT's resistance at the trip
+*   aout_tau_us        1 / (2 pi f3), f3 where |Z| is 3 dB under its 10 Hz value
+*   aout_c_ff          aout_tau_us / aout_r_gohm, the capacitance on AOUT, Miller included
+*   aout_trip_v        AOUT at the trip
+*   aout_step_v        AOUT's move per code step at the trip: R times the change of the servo current
+*                      from code 100000 to 100001
+*   aout_swing_v       the largest distance from the trip to either rail of AOUT (code 000000 and
+*                      111111 with the servo off): the worst start of a trial
+*   aout_tau_max_us    the bound on tau at this corner, T / ln(1 + 4 swing / step) with T = 9.9 us
+*                      (docs/design-notes.md, comparator settling)
 * Sources: VIN through 1 Ohm; VREF through 1 kOhm; IBIAS drawn from VIN; FB through 76 kOhm (the
 * divider's output resistance, 7R || 4R with 30 kOhm units); TRIM bits at {vlogic} through 100 Ohm
 * (an hd buffer's output); CAL_HV/CALB_HV at 0/VIN through 2 kOhm (the level shifter's output).
-* Loads: AOUT 10 fF (the level shifter's input gate); VSET the gate of fvf's MC (pfet w=20 l=1 nf=2,
-* source at VOUT 3.3 V, drain at F ~ 0.9 V); NB the gates of fvf's 11 NB units (~0.2 pF).
+* Loads: AOUT the level shifter (cells/lvlshift.spice, its own VIN source, so that iq_ua stays the
+* amplifier's; CMP 5 fF, the logic's input cell) and 10 fF of wire (the top level's estimate); VSET
+* the gate of fvf's MC (pfet w=20 l=1 nf=2, source at VOUT 3.3 V, drain at F ~ 0.9 V); NB the gates
+* of fvf's 11 NB units (~0.2 pF).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ea.spice
+.include ../cells/lvlshift.spice
 .param vdd=5.0 ibias=5e-6 vlogic=1.8
 
 VVIN vins 0 {vdd}
@@ -75,6 +91,23 @@ RCALB calbs CALB_HV 2k
 XEA VIN 0 IBIAS VREF FB VSET AOUT T0 T1 T2 T3 T4 T5 TB0 TB1 TB2 TB3 TB4 TB5 CAL_HV CALB_HV ea
 
 CAOUT AOUT 0 10f
+VLSIN lsins 0 {vdd}
+RLSIN lsins LSVIN 1
+VLS18 ls18s 0 {vlogic}
+RLS18 ls18s LS18 1
+VLSCAL lscals 0 0
+RLSCAL lscals LSCAL 50
+XLS LSVIN LS18 0 AOUT LSCAL CMP LSCALHV LSCALBHV lvlshift
+CCMP CMP 0 5f
+
+* AOUT servo for cal: I = 10 uS x (VDD18/2 - CMP) into AOUT, on while v(ka) = 1, low-passed by 1e9 s
+BTE te 0 V = v(ka)*(v(LS18)/2 - v(CMP))
+VKA ka 0 0
+RTE te tf 1e9
+CTE tf 0 1
+GSV 0 AOUT tf 0 10u
+* AC probe current into AOUT, off (acmag 0) until the cal measurement
+IAC 0 AOUT dc 0 ac 0
 VVOUT vout 0 3.3
 VF f 0 0.9
 XMC f VSET vout vout sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=11.16 ps=22.32
@@ -98,6 +131,8 @@ let tmp = (v(fb) - v(vref))*1000
 set offset32_mv = $&tmp
 let tmp = v(vref)
 set vrefpin = $&tmp
+let tmp = v(vins)
+set vdd_v = $&tmp
 
 * ---- open loop: gain from FB = balance -+ 5 uV ------------------------------------------------------
 alter vks dc = 0
@@ -151,6 +186,82 @@ op
 let tmp = v(fb)
 set fb63 = $&tmp
 
+* ---- cal mode, code 100000: AOUT's resistance and capacitance at the comparator's trip --------------
+alter vks dc = 0
+alter vcal dc = $vdd_v
+alter vcalb dc = 0
+alter vlscal dc = $vlog
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
+alter vtb0 dc = $vlog
+alter vtb1 dc = $vlog
+alter vtb2 dc = $vlog
+alter vtb3 dc = $vlog
+alter vtb4 dc = $vlog
+alter vka dc = 1
+op
+let tmp = v(aout)
+set aout_trip = $&tmp
+let tmp = 10e-6*v(tf)
+set iservo32 = $&tmp
+
+* one code step up: the servo takes the DAC's change of current
+alter vt0 dc = $vlog
+alter vtb0 dc = 0
+op
+let tmp = 10e-6*v(tf)
+set iservo33 = $&tmp
+alter vt0 dc = 0
+alter vtb0 dc = $vlog
+
+* the impedance at the trip
+alter @vfb[acmag] = 0
+alter @iac[acmag] = 1
+ac dec 20 10 100meg
+let zmag = mag(v(aout))
+meas ac zlow find zmag at=10
+let zcorner = zlow/sqrt(2)
+meas ac f3 when zmag = $&zcorner fall=1
+let tmp = zlow/1e9
+set aout_r = $&tmp
+let tmp = 1e6/(2*pi*f3)
+set aout_tau = $&tmp
+alter @iac[acmag] = 0
+
+* the rails of AOUT with the servo off: code 000000 low, 111111 high
+alter vka dc = 0
+alter vt5 dc = 0
+alter vtb5 dc = $vlog
+op
+let tmp = v(aout)
+set aout_low = $&tmp
+alter vt0 dc = $vlog
+alter vt1 dc = $vlog
+alter vt2 dc = $vlog
+alter vt3 dc = $vlog
+alter vt4 dc = $vlog
+alter vt5 dc = $vlog
+alter vtb0 dc = 0
+alter vtb1 dc = 0
+alter vtb2 dc = 0
+alter vtb3 dc = 0
+alter vtb4 dc = 0
+alter vtb5 dc = 0
+op
+let tmp = v(aout)
+set aout_high = $&tmp
+
+let aout_c = $aout_tau/$aout_r
+let aout_step = $aout_r*1e9*abs($iservo33 - $iservo32)
+let aout_swing = $aout_high - $aout_trip
+if ($aout_trip - $aout_low) > aout_swing
+  let aout_swing = $aout_trip - $aout_low
+end
+let aout_tau_max = 9.9/ln(1 + 4*aout_swing/aout_step)
+
 let step = ($fb63 - $fb0)/63*1000
 let fbzero = $fb32 - step/2000
 let rpos = ($fb63 - fbzero)*1000
@@ -171,5 +282,12 @@ echo "vset_op_v = $vset_op"
 echo "offset32_mv = $offset32_mv"
 echo "offset_mv = $&vos"
 echo "trim_margin_mv = $&cover"
+echo "aout_r_gohm = $aout_r"
+echo "aout_tau_us = $aout_tau"
+echo "aout_c_ff = $&aout_c"
+echo "aout_trip_v = $aout_trip"
+echo "aout_step_v = $&aout_step"
+echo "aout_swing_v = $&aout_swing"
+echo "aout_tau_max_us = $&aout_tau_max"
 .endc
 .end

@@ -71,3 +71,99 @@ that now stands in the sources. Figures are from the schematic (no block is draw
 20. **`make crossings` passed whatever the run said**: signoff sim's output went through a pipe into tee,
     whose exit status make saw. Fix: the log is written first and the run's own status is returned;
     the target now shows that the tt-only row ea_current is held to the crossings too (docs/crossings.md).
+
+## Logic woken in a set state (seq cases 6 to 15)
+
+The logic has no reset pin and no initial values, so silicon can wake it in any state, for example
+with DONE = 1 and code 111111 (the highest rail) or DONE = 1 and code 000000. The seq bench
+(benches/seq.sp) runs each of its five power sequences three times: with the logic starting with no
+initial value, as in every other bench (cases 1 to 5), woken with DONE = 1 and code 111111 (6 to
+10) and woken with DONE = 1 and code 000000 (11 to 15), both EN samples high. The woken state is a
+bench-only preload. The co-simulation wrapper (rtl/sar_trim_cosim.sv) has wake pins that put u_sar
+in that state at 1 ns, rtl/sar_trim_io.spice ties them low for every other bench, and
+rtl/sar_trim.sv, the only file that the Icarus bench and the flow read, is unchanged.
+
+Highest output (peak_v, V) from `signoff sim signoff/ldo.toml seq --corner CORNER --samples 0` on
+the schematic; cases 1 to 5 were run at tt and ff_cold only, and the row seq_peak (at most 3.6 V)
+now lists all fifteen:
+
+| case | sequence | logic at power-up | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| 1 | VIN first (1 us), EN low | no initial value | 3.2990 | | | 3.2988 |
+| 2 | VIN first (10 us), EN high | no initial value | 3.2989 | | | 3.2987 |
+| 3 | VIN first (100 us), EN low | no initial value | 3.2990 | | | 3.2988 |
+| 4 | VDD18, IBIAS first, EN low | no initial value | 1.2977 | | | 1.3545 |
+| 5 | VDD18, IBIAS first, EN high | no initial value | 3.2989 | | | 3.2987 |
+| 6 | as 1 | DONE, 111111 | 3.3450 | 3.3443 | 3.3448 | 3.3448 |
+| 7 | as 2 | DONE, 111111 | 3.3449 | 3.3443 | 3.3448 | 3.3447 |
+| 8 | as 3 | DONE, 111111 | 3.3450 | 3.3443 | 3.3448 | 3.3448 |
+| 9 | as 4 | DONE, 111111 | 1.2977 | 1.2152 | 1.3971 | 1.3546 |
+| 10 | as 5 | DONE, 111111 | 3.3449 | 3.3443 | 3.3448 | 3.3447 |
+| 11 | as 1 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
+| 12 | as 2 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
+| 13 | as 3 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
+| 14 | as 4 | DONE, 000000 | 1.2977 | 1.2152 | 1.3971 | 1.3545 |
+| 15 | as 5 | DONE, 000000 | 3.3013 | 3.2981 | 3.3018 | 3.3016 |
+
+With VIN first and EN low, the woken code drives the rail from the moment VDD18 is valid until the
+logic resets at its third rising CLK edge (123 us), and the rail then parks. With EN high the logic
+keeps the woken code, so the rail stays at 3.345 V (111111) or 3.253 V (000000), which is the
+stated limit of EN rising before the supplies are valid. With VDD18 and IBIAS first and EN low, the
+reset comes before VIN and the rail never leaves the parked level. For code 000000 the peak is the
+start-up overshoot as the rail leaves the parked level (3.301 V at 102.8 us at tt), not its final
+level.
+
+## Comparator settling
+
+In cal the amplifier is its own comparator. Both inputs sit on VREF, S3 is open, and AOUT is one
+high-impedance node whose resistance R (the cascoded output) and capacitance C (the amplifier's
+drains, S3, the level shifter's input and the wire) form a single pole, tau = R C. The logic sets a
+trial code at one rising CLK edge and samples CMP at the next, so AOUT has T = 10 us less the level
+shifter's delay (at most 100 ns, row lvlshift_down_delay), which is T = 9.9 us. One code step moves
+AOUT's final value by V_step = 2 Iu R, 8 to 15 V, so a trial that ends one code or more from
+balance leaves AOUT at a rail. The next trial then starts at worst a distance dV from the trip, the
+larger of the two rails' distances.
+
+Take a trial whose balance lies a fraction x of a step beyond the trip, started dV away on the other
+side. At the deciding edge
+
+    V(T) - V_trip = x V_step (1 - exp(-T/tau)) - dV exp(-T/tau)
+
+and the decision is right while this is positive. The decision error, the largest x decided
+wrongly, is therefore
+
+    x_err = dV / (V_step (exp(T/tau) - 1))
+
+and it stays within a quarter of a step when
+
+    tau <= T / ln(1 + 4 dV / V_step).
+
+The ea bench (benches/ea.sp) measures every term in cal at code 100000, with the level shifter
+(cells/lvlshift.spice) on AOUT. A servo current into AOUT holds CMP at VDD18/2 in the operating
+point, and a 1e9 s low-pass keeps the servo out of the AC analysis, in which a current injected into
+AOUT gives R (|Z| at 10 Hz) and tau (from the 3 dB frequency). The change of the servo current for
+one code step, times R, gives V_step, and codes 000000 and 111111 with the servo off give the rails.
+Z(f) is a single pole: at tt, Im(1/Z)/w reads 28.2 fF at both 100 kHz and 1 MHz.
+
+Figures from `signoff sim signoff/ldo.toml ea --corner CORNER` on the schematic, nominal devices
+(aout_r_gohm, aout_c_ff, aout_tau_us, aout_trip_v, aout_swing_v, aout_step_v, aout_tau_max_us):
+
+| corner | R (GOhm) | C (fF) | tau (us) | trip (V) | dV (V) | V_step (V) | bound (us) | x_err (steps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.405 | 28.2 | 11.4 | 2.07 | 2.73 | 13.6 | 16.7 | 0.15 |
+| ss_hot | 0.355 | 28.3 | 10.0 | 1.93 | 2.36 | 8.41 | 13.2 | 0.17 |
+| ss_cold | 0.329 | 31.2 | 10.3 | 1.86 | 2.50 | 10.3 | 14.5 | 0.15 |
+| ff_cold | 0.346 | 27.8 | 9.6 | 2.23 | 3.07 | 15.4 | 16.9 | 0.11 |
+
+Row ea_aout_tau holds tau to 13 us at every corner, the smallest of the four bounds (ss_hot)
+rounded down. A lower R lowers tau and V_step together and keeps the condition, but capacitance
+added to AOUT raises tau alone, and that is what the row catches once ea is drawn. At tt the
+28.2 fF split into 9.3 fF for the level shifter's input (MPA and MNA, Miller part included, read
+through a 0 V probe in a copy of the tt run), 10 fF of estimated wire and 8.9 fF of the amplifier's
+own (MN4 and MP6 drains, S3). At 13 us AOUT may carry 32 fF at tt (13 us / 0.405 GOhm), so the
+drawn amplifier and its route to the level shifter may add about 4 fF to the schematic's estimate.
+The plan's 100 fF bound would give a tau of 33 to 41 us and an error of 0.6 to 0.9 of a step.
+
+Note that the four corners pair the highest input with ff only. Combining ff_cold's dV with
+ss_hot's V_step gives a bound of 11.0 us, which tt's 11.4 us would miss, but no corner has both. At
+ss, 125 C and 5.5 V (the same bench with `--at vdd=5.5`) tau is 11.7 us against a bound of 13.9 us.
