@@ -102,6 +102,8 @@ block kept working and every binding row held there: docs/crossings.md.
   becomes known only through those samples. EN low again (two samples) re-arms the calibration.
 - Until the power-good block (VIN under-voltage lockout, VDD18 power-on reset, soft start) exists,
   EN high before the supplies are valid can latch a wrong code: a stated limit.
+- VIN, ripple and transients included, stays at or below 5.5 V: several 5 V devices hold their gate
+  oxide at the full input (docs/design-notes.md, device stress).
 - Inputs: VREF 1.20 V (the trim's unit-current divider draws 0.43 uA from it), IBIAS 5 uA into the
   pin, VDD18 1.62 to 1.98 V, CLK 100 kHz.
 
@@ -111,8 +113,9 @@ block kept working and every binding row held there: docs/crossings.md.
   ea.spice were typed out by a loop, as its comments say) and the top ilmfastrail.spice.
 - rtl/: sar_trim.sv, its d_cosim wrapper, and sar_trim_io.spice (the logic with the kit's hd cells
   where it meets the analog). tb/: the logic's Icarus bench. flow/: the kit's ORFS flow on sar_trim.
-- benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple, line, loop, seq, ea, lvlshift)
-  and the start-up measurement (startup.py). sizing/: gm/ID and delay tables.
+- benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple, line, loop, seq, ea, lvlshift),
+  the start-up measurement (startup.py) and the device stress scan (stress.py). sizing/: gm/ID and
+  delay tables.
 - tests/: pytest; tests/cases/ (the co-simulation deck), tests/faults/ (planted faults, each a patch
   that signoff applies to a copy).
 - docs/: design notes (failures, cause, fix), the review table (DR1 to DR9), the crossings;

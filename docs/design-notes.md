@@ -167,3 +167,79 @@ The plan's 100 fF bound would give a tau of 33 to 41 us and an error of 0.6 to 0
 Note that the four corners pair the highest input with ff only. Combining ff_cold's dV with
 ss_hot's V_step gives a bound of 11.0 us, which tt's 11.4 us would miss, but no corner has both. At
 ss, 125 C and 5.5 V (the same bench with `--at vdd=5.5`) tau is 11.7 us against a bound of 13.9 us.
+
+## Device stress
+
+Every MOS device here is a 5 V device (nfet_g5v0d10v5, pfet_g5v0d10v5), held to 5.5 V on every
+terminal pair. The scan `python3 benches/stress.py RUN_FOLDER ...` reruns each run folder's deck
+(build/signoff/ldo.sim.BENCH/spec/BENCH/RUN, as signoff sim leaves it) with every MOS terminal's
+node saved, and lists each device whose |Vgs|, |Vgd| or |Vds| goes beyond the limit (`--limit`,
+5.5 V by default), with its peak and the run and time of the peak. The sign-off runs themselves are
+unchanged. A folder above run folders scans each of them.
+
+The run below is `signoff sim signoff/ldo.toml BENCH --corner ff_cold --samples 0` for whole,
+ripple, loadstep, line and seq (cases 1 to 15), then `python3 benches/stress.py` on the five
+build/signoff/ldo.sim.BENCH/spec folders: 19 runs on the schematic at 5.5 V, the ripple bench
+peaking at 5.7 V. Loadstep and line put nothing beyond 5.5 V. Each device is listed once, with its
+largest value over the runs:
+
+| device | worst (V) | run | at | also beyond 5.5 V |
+|---|---|---|---|---|
+| fvf MNG1 | Vds -9.76 | seq case 1 | 0.456 us | Vgs -8.57, Vgd -5.70 |
+| fvf MNG2 | Vds +9.60 | seq case 1 | 0.456 us | Vgd -8.57, Vgs +5.50 |
+| fvf MNG3 | Vds +6.46 | seq case 6 | 0.411 us | Vgs +5.50, Vgd +5.50 |
+| lvlshift MP1 | Vgs -6.04 | whole | 103.005 us | Vds -5.92, Vgd +5.70 |
+| lvlshift MP2 | Vds -6.04 | whole | 103.005 us | Vgs -5.92, Vgd -5.70 |
+| lvlshift MNA | Vds +5.92 | whole | 103.004 us | Vgd -5.52 |
+| lvlshift MNU | Vgd +5.78 | seq case 12 | 100.387 us | Vgs +5.78, Vds +5.70 |
+| lvlshift MDN | Vds +5.78 | seq case 12 | 100.387 us | |
+| lvlshift MN2 | Vds +5.70 | ripple | 2.506 us | Vgd -5.70 |
+| fvf MPN | Vds -5.70 | ripple | 92.506 us | Vgd +5.70, Vgs -5.52 |
+| lvlshift MNB | Vgs +5.70 | ripple | 2.506 us | Vgd +5.70 |
+| lvlshift MPB | Vgd +5.70 | ripple | 2.506 us | Vgs +5.50 |
+| lvlshift MN1 | Vgd -5.68 | whole | 103.004 us | Vds +5.51 |
+| fvf MCL | Vgs -5.52 | seq case 11 | 100.409 us | Vgd -5.51 |
+| fvf MPG | Vds -5.52 | seq case 11 | 100.409 us | |
+| lvlshift MPA | Vgs -5.52 | seq case 1 | 100.570 us | Vgd -5.52, Vds -5.50 |
+| ea MPD | Vgd +5.51 | whole | 103.004 us | Vgs +5.51 |
+| ea S3P | Vgs +5.51 | whole | 103.004 us | |
+| fvf MP | Vds -5.51 | seq case 1 | 100.445 us | |
+| fvf MNN | Vds +5.50 | seq case 3 | 100.269 us | |
+| lvlshift MDP1 | Vgs -5.50 | seq case 1 | 98.000 us | |
+
+The same scan with `--limit 5.45` on the whole run and seq cases 1 and 4 adds the devices that sit
+at the input without passing it: lvlshift MDP2 to MDP8, and ea S1, S2 and S3N while VREF and the
+rail are still at 0 V (5.46 to 5.50 V). The swings fall into three kinds.
+
+1. **At the input, held for a whole mode.** A gate sits at VIN while its source or drain sits at
+   VSS, or the reverse: lvlshift MP1, MP2, MN1, MN2 (the up-shifter's 0/VIN latch), MNB and MPB
+   (stage B's gate on N1, at VIN in run mode and whenever AOUT is low), MPA (AOUT at its low rail in
+   cal), MNU, MDN and MDP1 to MDP8 (VDD18 absent); ea MPD and S3P (gates on CAL_HV in cal), S1, S2
+   and S3N; fvf MCL, MPN, MPG, MNG1 and MNN (the clamp and its latch), and MP's Vds while the rail
+   is parked at 0 V. These follow the input exactly: 5.50 V at 5.5 V, 5.70 V at the ripple bench's
+   peaks. They are the design's full-swing gate drive (switches, clamp and latch fully on or off
+   from the input), so none of them can be limited cheaply. A gate drive clipped one Vt below VIN,
+   or a second rail for the PMOS gates, would remove them, and both change the architecture.
+   **Operating condition: VIN, ripple and transients included, stays at or below 5.5 V.** The
+   ripple bench (0.2 V on 5.5 V) lies outside it.
+2. **Edge transients beyond the input.** At each CAL edge the up-shifter's latch drives CAL_HV and
+   CALB_HV so fast that the falling node couples the other below VSS by up to 0.54 V for about 2 ns
+   (MP1 Vgs -6.04 V at DONE, 103.005 us, and MN1's Vgd -5.68 V at the same edge), until the
+   junctions clamp it. When CAL
+   falls, stage A's footer node NF is pushed to -0.35 V and floats there until AOUT rises (MNA Vds
+   5.92 V, about 100 ns). While VDD18 ramps with VIN present, the detector chain's gates lift D to
+   0.28 V above VIN (MNU, MDN 5.78 V, about 300 ns). These could be reduced inside lvlshift (more
+   capacitance on CAL_HV and CALB_HV or weaker pull-downs, a larger CD), but none of these removes
+   them at a 5.5 V input, and each costs up-shifter delay against the 100 ns rows. lvlshift is not
+   changed here, so these excursions stand as listed.
+3. **fvf's clamp stack during the VIN ramp (MNG1 to MNG3, 6.5 to 9.8 V).** The two inner nodes of
+   the three 0.42/20 NMOS in series float while NOB rises, and in the seq bench's VIN ramp from
+   0 V they reach 8.6 to 9.8 V within 0.1 us, while VIN, the highest supply, is at 2.5 V. At tt the
+   peak does not move with a 1 ns time step or with Gear integration. Since an
+   undriven node cannot rise above every voltage that couples into it, this is an artefact of the
+   quasi-static charge model of long devices forming a channel between floating diffusions, not a
+   stress that the circuit can apply. It is still listed, because the scan reports what the
+   simulation shows.
+
+Rerun the scan on the final circuit with the same commands. It takes under a minute a run on one
+ngspice thread, and it deletes its waveform file after each run unless you give `--keep`.
