@@ -1,13 +1,13 @@
 # ilmfastrail: build, main job and tests.
-#   make        the main job: the whole bench at tt (schematic) and its plot, docs/whole_tt.png
+#   make        the main job: the whole bench at tt (schematic) and its plot, doc/whole_tt.png
 #   make test   pytest, then `signoff run` on each configuration in signoff/
 #   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
 #   make sizing the gm/ID and delay tables (build/sizing/)
 #   make gds    the drawn error amplifier, build/gds/ea.gds (layout/ea.py)
 #   make crossings  the short benches and the whole bench at the range crossings (outside CI),
-#               results recorded by hand in docs/crossings.md. It exits non-zero as things stand:
+#               results recorded by hand in doc/crossings.md. It exits non-zero as things stand:
 #               --corner also holds the rows stated at tt alone to the crossings, and ea_current
-#               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see docs/crossings.md.
+#               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see doc/crossings.md.
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
 PYTHON ?= python3
@@ -19,7 +19,7 @@ WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
 .PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean
 
-all: docs/whole_tt.png
+all: doc/whole_tt.png
 
 rtl: $(VVP)
 
@@ -30,7 +30,7 @@ $(VVP): $(RTL)
 whole-tt: $(VVP)
 	signoff sim signoff/ldo.toml whole --corner tt --samples 0 -j $(JOBS)
 
-docs/whole_tt.png: whole-tt benches/plot_whole.py
+doc/whole_tt.png: whole-tt benches/plot_whole.py
 	$(PYTHON) benches/plot_whole.py $(WHOLE_TT) $@
 
 test: pytest signoff

@@ -32,7 +32,7 @@
 *   aout_swing_v       the largest distance from the trip to either rail of AOUT (code 000000 and
 *                      111111 with the servo off): the worst start of a trial
 *   aout_tau_max_us    the bound on tau at this corner, T / ln(1 + 4 swing / step) with T = 9.9 us
-*                      (docs/design-notes.md, comparator settling)
+*                      (doc/design-notes.md, comparator settling)
 * Sources: VIN through 1 Ohm; VREF through 1 kOhm; IBIAS drawn from VIN; FB through 76 kOhm (the
 * divider's output resistance, 7R || 4R with 30 kOhm units); TRIM bits at {vlogic} through 100 Ohm
 * (an hd buffer's output); CAL_HV/CALB_HV at 0/VIN through 2 kOhm (the level shifter's output).

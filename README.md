@@ -62,12 +62,12 @@ third clock edge (23 us), so the rail may come up untrimmed until then; EN at 25
 DONE at 103 us; the rail rises from its parked level (1.29 V) to 3.30 V in 1.1 us; 400 uA at 135 us,
 800 uA at 150 us.
 
-![whole bench at tt](docs/whole_tt.png)
+![whole bench at tt](doc/whole_tt.png)
 
 ## Commands
 
 - `make` runs the main job: builds the logic's co-simulation model, runs the whole bench at tt on
-  the schematic and draws docs/whole_tt.png.
+  the schematic and draws doc/whole_tt.png.
 - `make test` passes the tests: pytest on the project's measurements, then `signoff run` on each
   configuration in signoff/ (this is what CI runs, through `.ci/run`).
 
@@ -93,7 +93,7 @@ read the same values in both (0.82, 2.42, 2.54, -1.73, -2.83, 2.82, -3.25, -3.32
 
 The crossings of the ranges (fast and hot at low supply, slow and cold against low passives, fast
 and cold against high passives, sf hot, fs cold) are run by `make crossings`, outside CI; every
-block kept working and every binding row held there: docs/crossings.md.
+block kept working and every binding row held there: doc/crossings.md.
 
 ## Operating conditions
 
@@ -103,7 +103,7 @@ block kept working and every binding row held there: docs/crossings.md.
 - Until the power-good block (VIN under-voltage lockout, VDD18 power-on reset, soft start) exists,
   EN high before the supplies are valid can latch a wrong code: a stated limit.
 - VIN, ripple and transients included, stays at or below 5.5 V: several 5 V devices hold their gate
-  oxide at the full input (docs/design-notes.md, device stress).
+  oxide at the full input (doc/design-notes.md, device stress).
 - Inputs: VREF 1.20 V (the trim's unit-current divider draws 0.43 uA from it), IBIAS 5 uA into the
   pin, VDD18 1.62 to 1.98 V, CLK 100 kHz.
 

@@ -70,7 +70,7 @@ that now stands in the sources. Figures are from the schematic (no block is draw
     threshold. Fix: the strong-inversion branch is the trailing stretch on which gm/ID falls strictly.
 20. **`make crossings` passed whatever the run said**: signoff sim's output went through a pipe into tee,
     whose exit status make saw. Fix: the log is written first and the run's own status is returned;
-    the target now shows that the tt-only row ea_current is held to the crossings too (docs/crossings.md).
+    the target now shows that the tt-only row ea_current is held to the crossings too (doc/crossings.md).
 
 ## Logic woken in a set state (seq cases 6 to 15)
 
