@@ -1,34 +1,162 @@
-Second review of the plan: cases that held
-===========================================
+Design review
+=============
 
-Two cases were raised against the plan by reading it; both held, and each is now a row of the
-project's own configuration (signoff/ldo.toml). Figures are from the schematic, the sign-off run of
-``signoff run signoff/ldo.toml``.
+Every case raised against the plan or the circuit is listed here with its failing case, its
+severity, the fix (or the reason for none) and the run that covers it. "The sign-off run" is
+``signoff run signoff/ldo.toml`` (and ``signoff/ea.toml`` for the drawn amplifier) on this tree, the
+run that .ci/run makes. Unless a row says otherwise, figures come from that run, with the error
+amplifier drawn and extracted (capacitance only) and the other blocks as schematics.
 
-1. The logic could start with EN already high
-----------------------------------------------
+Review of the plan
+------------------
 
-The logic has no reset pin and no initial values: its state becomes known only after two clocked
-samples of EN low, and the reset state loads at the third rising CLK edge. The plan's whole bench
-raised EN at 2 us, before a single clock edge, so the code, CAL and DONE stayed unknown in Icarus;
-on silicon the flops could wake as "done" with any code and never calibrate. Initial values in the
-RTL would have hidden this in simulation only.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
 
-Now: the operating condition reads "EN low for at least three rising CLK edges after VIN, VDD18,
-VREF, IBIAS and CLK are valid" (README, rtl/sar_trim.sv); the RTL holds no initial value; the whole
-bench's clock rises at 3, 13 and 23 us and EN at 25 us. Row ``en_after_reset_edges``
-(whole.en_margin_us >= 0): 2 us at every corner. The logic's reset test (row ``logic_reset``) counts
-unknown outputs after those edges: 0.
+   * - tag
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Local loop gain formula wrong and Cf's window narrow. Cf = 1 pF leaves pm_local near 36 to
+       40 deg at 400 uA, Cf above 3 pF passes 80 mV of deviation at ss_hot.
+     - high
+     - T(s) from the node equations at X and VOUT, Cf = 2.25 pF, MP sized for Vov about 0.3 V,
+       I_MC = 30 uA (cells/fvf.spice).
+     - loop bench at every load and corner (pm_local); loadstep at ss_hot; fault cf_undersized.
+   * - DR2
+     - Trim step followed 1/(gm/ID), so range and step could not both hold (ss_cold range 13.6 mV,
+       ss_hot step 0.68 mV), and a code found cold over-corrects hot.
+     - high
+     - Unit current from a replica pair unbalanced by VREF/73 from a res_high_po divider, so the
+       step is a fixed voltage.
+     - ea bench at every corner (ea_trim_step, ea_trim_range_*, ea_trim_cover over 8 samples). The
+       drift record (calibrate at -40 C, run at 125 C) is pending.
+   * - DR3
+     - Start-up figures counted the bench's own load edges (t_start 30 to 85 us).
+     - medium
+     - Window [DONE, first load edge), final value the mean of its last 5 us (benches/startup.py).
+     - tests/test_startup.py; rows startup_time and startup_peak.
+   * - DR4
+     - The whole bench alone would break the 30 minute CI aim.
+     - medium
+     - 165 us run, tmax 50 ns, kit cells only where logic meets analog.
+     - CI wall time in the README.
+   * - DR5
+     - Rejection and settling leaned on a global gain that ss_hot lacks; MC's well unstated; FB
+       pole against ff_cold's crossover.
+     - high
+     - Cg sized for 0.65 MHz at ss_hot, MC's n-well on VOUT, 0.2 pF MIM across the divider's top.
+     - ripple at ss_hot (psrr); loop at ff_cold (pm_global).
+   * - DR6
+     - With VIN before VDD18 or IBIAS nothing held the rail parked (about 4.5 V).
+     - high
+     - Up-shifter resolves to cal without VDD18, Mpd gated from CAL_HV, clamp on X until IBIAS
+       flows.
+     - seq bench (seq_peak); lvlshift_default_* and lvlshift_lost_* rows.
+   * - DR7
+     - EN high before the supplies are valid can latch a wrong code (about 50 mV at VOUT).
+     - medium
+     - Operating condition in the README. The VIN lockout and VDD18 reset belong to the power-good
+       block.
+     - seq cases with EN high; en_after_reset_edges. The power-good block is pending.
+   * - DR8
+     - EN was an asynchronous reset, so one runt parks the rail for about 90 us.
+     - high
+     - EN sampled twice on the clock, no asynchronous reset.
+     - sar bench (logic_bench, logic_reset); fault sar_async_en_reset.
+   * - DR9
+     - Comparator trip and settling errors were optimistic.
+     - medium
+     - CMP sampled at the deciding edge, gain >= 70 dB at every corner, AOUT's capacitance bounded.
+     - ea_gain (ea.toml and ldo.toml); ea_aout_tau; trimmed_400 and trimmed_800 over 8 samples.
+   * - P1
+     - The logic could start with EN already high: no reset pin and no initial values, so the code,
+       CAL and DONE stay unknown and silicon could wake as done with any code.
+     - high
+     - EN low for at least three rising CLK edges after the supplies are valid (operating
+       condition), no initial values in the RTL, the whole bench raises EN at 25 us.
+     - en_after_reset_edges; logic_reset.
+   * - P2
+     - A weak pull-up could not hold the pass gate off on a VIN ramp without IBIAS (rail near 4 V).
+     - high
+     - PMOS clamp MCL from X to VIN, on by default, released through a latch once IBIAS flows.
+     - seq bench from all nodes discharged, VIN ramps of 1, 10 and 100 us (seq_peak).
 
-2. A weak pull-up could not hold the pass gate off on a VIN ramp
-----------------------------------------------------------------
+Review of the first whole regulator
+-----------------------------------
 
-With IBIAS absent and every node at 0 V, a VIN ramp couples X to VOUT through Cf while a pull-up of
-tens of nA charges X far too slowly, so MP conducts and the rail could climb to about 4 V and stay
-above 3.6 V for tens of microseconds. The plan's sequencing bench set no VIN rise time and started
-from an operating point, so it could not see this.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
 
-Now: a PMOS clamp from X to VIN (MCL in cells/fvf.spice) is on by default and is released only when
-IBIAS flows, through a latch that draws no static current. The sequencing bench starts from all
-nodes discharged and ramps VIN in 1 us, 10 us and 100 us, before and after VDD18 and IBIAS, with EN
-low and high. Row ``seq_peak`` (seq.peak_v <= 3.6 V, five cases at four corners): 3.299 V at worst.
+   * - tag
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - No current limit, and the amplifier winds up: a 10 Ohm short at tt draws 38 mA from VIN,
+       VSET reaches 5.46 V and VOUT peaks at 5.48 V on release.
+     - high
+     - Current limit with foldback on MP and a pull-down on VSET driven by the limit's excess
+       (doc/overload.md).
+     - short bench at every corner: short_current, short_release_peak, limit_clear.
+   * - R2
+     - Local loop under 45 deg at light load (39 deg at no load, 41 to 44 deg at 10 uA).
+     - high
+     - RZ (4.5 kOhm) bypassed by CZ (0.4 pF) in series with Cf.
+     - loop bench at 0, 10 uA, 100 uA, 400 uA and 800 uA: pm_global_rail, pm_local_rail.
+   * - R3
+     - Rail capacitance unstated; 100 pF gives pm_local of 21 to 34 deg and a 100 uA step rings.
+     - medium
+     - Stated range 5 to 15 pF (README); benches take cl as a parameter.
+     - pm_*_rail at 5, 10 and 15 pF; deviation_*_rail and settle_*_rail at 5 and 15 pF.
+   * - R4
+     - A 0 V source and a shorted port pair in ea, and no dummies at the VREF divider's ends, so LVS
+       of the drawn cell fails.
+     - high
+     - NB port and VNB removed (the top ties fvf's NB to IBIAS), dummies at both ends of the
+       divider, loop probes only in fvf and the top.
+     - LVS of the drawn ea (signoff/ea.toml).
+   * - R5
+     - Benches power the logic up in a state silicon can't take; silicon may wake with DONE = 1 and
+       code 111111 or 000000.
+     - medium
+     - Bench-only preload through the co-simulation wrapper's wake pins (rtl/sar_trim.sv keeps no
+       initial value).
+     - seq cases 6 to 15 (seq_peak).
+   * - R6
+     - Several 5 V devices hold their gate oxide at the full input, 5.7 V at the ripple bench's
+       peaks.
+     - medium
+     - No cheap fix (full 0/VIN gate drive). Stated as an operating condition in the README; the
+       list stands in doc/design-notes.md.
+     - benches/stress.py over whole, ripple, seq, loadstep and line at ff_cold.
+   * - R7
+     - "32 samples" were 8 dies at four corners.
+     - low
+     - Wording in the README.
+     - README.
+   * - R8
+     - AOUT settles in about one clock period in cal, so a decision could depend on the previous
+       trial.
+     - medium
+     - Bound tau <= T / ln(1 + 4 dV / V_step) (doc/design-notes.md); AOUT kept short in the layout.
+     - ea_aout_tau on the extracted ea at every corner.
+   * - R9
+     - Re-arm parks the rail for about 80 us with the load attached, and calibration time follows
+       the clock, unstated.
+     - low
+     - Stated in the README's operating conditions.
+     - README.
+
+Review of the overload change
+-----------------------------
+
+The change in doc/overload.md was read against the specification, with concrete cases worked by
+simulation on its prototype, before it was built.
+
+CHANGE_REVIEW_TABLE
