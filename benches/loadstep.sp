@@ -1,10 +1,10 @@
-* loadstep: 10 pF and a load of 400 <-> 800 uA with 100 ns edges, code 100000, run mode
+* loadstep: a rail of {cl} (10 pF) and a load of 400 <-> 800 uA with 100 ns edges, code 100000, run mode
 * Rising edge at 5 us, falling edge at 15 us, stop at 25 us.
 *   under_mv        mean over [4, 5] us less the minimum in [5, 15] us
 *   over_mv         maximum in [15, 25] us less the mean over [14, 15] us
 *   settle_rise_mv  |v(6 us) - mean over [14, 15] us|: 1 us after the rising edge begins
 *   settle_fall_mv  |v(16 us) - mean over [24, 25] us|: 1 us after the falling edge begins
-.param vdd=5 vlogic=1.8 ibias=5u
+.param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
 VVIN vin_s 0 {vdd}

@@ -1,4 +1,4 @@
-* loop: phase margins of the global and the local loop at a load of {iload}, run mode, code 100000
+* loop: phase margins of the global and the local loop at a load of {iload} and a rail of {cl}, run mode, code 100000
 *
 * Tian's double injection at each loop's probe (a 0 V source, a wire in every analysis):
 *   global: VPG in the top, between the divider's output FBD (loop output, x) and the amplifier's
@@ -8,9 +8,11 @@
 * Run 2, current injection into y (ac 1): ix = i(probe) flows on into x, iy = 1 - ix into y;
 *   Ti = ix/iy
 * Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) = (Tv ix - iy)/(Tv iy + ix + 2 iy), positive at DC for
-* negative feedback; PM = 180 + arg T at |T| = 1.
-* at |T| = 1. Also printed: crossovers (Hz) and DC loop gains (dB, at 10 Hz).
-.param vdd=5 vlogic=1.8 ibias=5u iload=800u
+* negative feedback; PM = 180 + arg T at |T| = 1, with arg T taken into (-360, 0].
+* The phase is wrapped because cph can unwrap the wrong way where the local loop's phase passes
+* -180 deg between two points near the global crossover (15 pF, no load): the raw figure read 391 deg.
+* Also printed: crossovers (Hz) and DC loop gains (dB, at 10 Hz).
+.param vdd=5 vlogic=1.8 ibias=5u iload=800u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
 VVIN vin_s 0 {vdd}
@@ -37,7 +39,7 @@ let tph = 180/pi*cph(t)
 meas ac fc_global_hz when tdb=0 fall=1
 meas ac ph_global find tph when tdb=0 fall=1
 meas ac dc_global_db find tdb at=10
-let pm_global_deg = 180 + ph_global
+let pm_global_deg = 180 + ph_global - 360*ceil(ph_global/360)
 print pm_global_deg
 alter ilg acmag = 0
 * local loop
@@ -57,7 +59,7 @@ let tph = 180/pi*cph(t)
 meas ac fc_local_hz when tdb=0 fall=1
 meas ac ph_local find tph when tdb=0 fall=1
 meas ac dc_local_db find tdb at=10
-let pm_local_deg = 180 + ph_local
+let pm_local_deg = 180 + ph_local - 360*ceil(ph_local/360)
 print pm_local_deg
 quit
 .endc

@@ -3,7 +3,7 @@
 * cosine (behavioural sources below serve the measurement only):
 *   amplitude = (2 / T) sqrt(S^2 + C^2), S and C the integrals of v(vout) sin and cos over T = 50 us
 *   psrr_db = 20 log10(0.2 V / amplitude)
-.param vdd=5 vlogic=1.8 ibias=5u fr=100k
+.param vdd=5 vlogic=1.8 ibias=5u fr=100k cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
 VVIN vin_s 0 sin({vdd} 0.2 {fr} 0 0 0)

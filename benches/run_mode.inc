@@ -11,4 +11,4 @@ RV18 v18_s vdd18 1
 VREF vref_s 0 1.2
 RREF vref_s vref 1k
 IBIAS vin ibias {ibias}
-CL vout 0 10p
+CL vout 0 {cl}

@@ -8,7 +8,7 @@
 *   5  VDD18, IBIAS first; VIN 0 -> {vdd} in 1 us at 100 us; EN tied to VDD18
 * IBIAS is drawn from VIN as in every bench; before VIN it flows from VIN's source at 0 V.
 * Figures: peak_v (highest output over the run), vout_end_v (output at the end), case.
-.param vdd=5 vlogic=1.8 ibias=5u seqcase=1
+.param vdd=5 vlogic=1.8 ibias=5u seqcase=1 cl=10p
 .param vinfirst={seqcase <= 3 ? 1 : 0}
 .param trise={seqcase == 1 ? 1u : (seqcase == 3 ? 100u : (seqcase == 5 ? 1u : 10u))}
 .param tvin={vinfirst ? 1n : 100u}
@@ -33,7 +33,7 @@ VCLK clk_s 0 pulse(0 {vlogic} 3u 5n 5n 4.995u 10u)
 RCLK clk_s clk 50
 VEN en_s 0 pwl(0 0 {t18} 0 {t18+1u} {enhigh*vlogic})
 REN en_s en 50
-CL vout 0 10p
+CL vout 0 {cl}
 
 .tran 20n 250u 0 50n uic
 .meas tran peak_v max v(vout) from=0 to=250u

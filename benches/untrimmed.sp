@@ -1,7 +1,7 @@
 * untrimmed: output error before trim, code 100000, 800 uA, run mode
 * A short transient from the operating point; err_mv = mean output over the last 2 us less 3.30 V.
 * dvt_mc_mv: fvf's MC threshold shift, printed to show that sample k draws the same die as in whole.
-.param vdd=5 vlogic=1.8 ibias=5u
+.param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
 VVIN vin_s 0 {vdd}

@@ -10,7 +10,7 @@
 * 5 us of each load), iq_ua (VIN current less the load, the larger of the two), i18_ua (VDD18
 * current at 800 uA), code (the trim code found), en_margin_us (EN's rise after the third rising
 * CLK edge: the logic's operating condition, positive when kept).
-.param vdd=5 vlogic=1.8 ibias=5u
+.param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .param ten=25u tl1={ten+110u} tl2={ten+125u} tstop={ten+140u}
 .include ../cells/ilmfastrail.spice
 .include ../rtl/sar_trim_io.spice
@@ -34,8 +34,8 @@ RCLK clk_s clk 50
 VEN en_s 0 pwl(0 0 {ten} 0 {ten+5n} {vlogic})
 REN en_s en 50
 
-* load: 10 pF and the stepped current (VLS, 0 V, reads the load current for the post script)
-CL vout 0 10p
+* load: {cl} (10 pF) and the stepped current (VLS, 0 V, reads the load current for the post script)
+CL vout 0 {cl}
 VLS vout vl 0
 ILOAD vl 0 pwl(0 0 {tl1} 0 {tl1+100n} 400u {tl2} 400u {tl2+100n} 800u)
 
