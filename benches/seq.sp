@@ -16,7 +16,7 @@
 * Figures: peak_v (highest output over the run), vout_end_v (output at the end), case, and the
 * logic's DONE and code 0.5 us after VDD18 is valid, before its first clock edge (woken_done,
 * woken_code).
-.param vdd=5 vlogic=1.8 ibias=5u seqcase=1
+.param vdd=5 vlogic=1.8 ibias=5u seqcase=1 cl=10p
 .param sequence={seqcase - 5*floor((seqcase - 1)/5)}
 .param wakeup={floor((seqcase - 1)/5)}
 .param vinfirst={sequence <= 3 ? 1 : 0}
@@ -66,7 +66,7 @@ VCLK clk_s 0 pulse(0 {vlogic} 3u 5n 5n 4.995u 10u)
 RCLK clk_s clk 50
 VEN en_s 0 pwl(0 0 {t18} 0 {t18+1u} {enhigh*vlogic})
 REN en_s en 50
-CL vout 0 10p
+CL vout 0 {cl}
 
 .tran 20n 250u 0 50n uic
 .meas tran peak_v max v(vout) from=0 to=250u
