@@ -9,8 +9,10 @@
 *   Ti = ix/iy
 * Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) = (Tv ix - iy)/(Tv iy + ix + 2 iy), positive at DC for
 * negative feedback; PM = 180 + arg T at |T| = 1, with arg T taken into (-360, 0].
-* The phase is wrapped because cph can unwrap the wrong way where the local loop's phase passes
-* -180 deg between two points near the global crossover (15 pF, no load): the raw figure read 391 deg.
+* The phase is wrapped because the local return ratio at XG turns over above about 12 pF at no load:
+* its phase rises through +180 deg near 3 MHz with gain left and reads +231 deg at crossover (ff_cold,
+* 15 pF), so the loop is conditionally stable there. The margin at crossover is the wrapped angle;
+* loadstep's ring_*_mv figures at light load stand behind it as a closed-loop check.
 * Also printed: crossovers (Hz) and DC loop gains (dB, at 10 Hz).
 .param vdd=5 vlogic=1.8 ibias=5u iload=800u cl=10p
 .include ../cells/ilmfastrail.spice

@@ -172,7 +172,11 @@ peak at 3.299 V at every corner (signoff sim seq).
 
 Note that the foldback lowers the limit while VOUT is under about 1 V, which is where a power-up
 starts. A resistive load is harmless, since its current falls with VOUT. A constant-current load
-above the folded limit (1.6 mA at ss_hot) would hold the rail down at power-up.
+above the folded limit holds the rail down at power-up. The lowest folded limit is at ss_cold, about
+1.3 mA with mismatch (the short current of the worst of 8 samples, 1.39 mA). At ss_cold a 1.6 mA
+constant-current load from power-up held the rail at 0.20 V, while at ss_hot it started in 1.64 us
+(a start-up bench not kept in the tree). Any constant-current load present at power-up must stay
+under 1.3 mA, which the 800 uA maximum load meets.
 
 ### A short at each corner (signoff sim short)
 
@@ -207,9 +211,13 @@ The project's own rows stand in signoff/ldo.toml under "overload, light load, ra
 | settle_rise_rail, settle_fall_rail | loadstep at 5 and 15 pF | <= 5 mV | 0.17 / 0.16 mV, ss_hot |
 
 The benches take the rail capacitance as the parameter cl (10 pF unless set). The loop bench now
-wraps the phase at crossover into (-360, 0] deg before it forms the margin. Without this, the local
-loop at 15 pF and no load read 391 deg, because cph unwound the wrong way where the phase passes
--180 deg near the global crossover.
+wraps the phase at crossover into (-360, 0] deg before it forms the margin. Above about 12 pF at no
+load the local return ratio at XG turns over, and its phase rises through +180 deg near 3 MHz with
+26 dB of gain left (ff_cold, 15 pF), so the local loop is conditionally stable there and the raw
+phase at crossover reads +231 deg. The wrapped margin is right at crossover, but it can't show an
+encirclement. The closed loop is therefore checked as well: the loadstep bench steps 0 to 100 uA on
+5 and 15 pF at every corner and prints the peak-to-peak ringing over the last 5 us of each level
+(rows light_step_ring_hi and light_step_ring_lo, at most 1 mV).
 
 ## Not done
 
