@@ -6,8 +6,8 @@
 *   Stage B: 5 V inverter on VDD18; its PMOS sees a gate at VIN in run mode (off, Vsg < 0).
 *   Two inversions: CMP = 1 when AOUT is above the trip point (about 2.0 V at 5 V, moving about
 *   0.4 V per volt of VIN; the amplifier's >= 70 dB gain makes that shift negligible at its input).
-*   AOUT sees only MPA's and MNA's gates (W*L = 1 um2 each): 4 fF at the rails, 21 fF at most at
-*   the trip, where the stage's gain multiplies its gate-drain overlap.
+*   AOUT sees only MPA's and MNA's gates (W*L = 0.42 um2 each): 3.9 to 4.9 fF at the trip over the
+*   corners, where the stage's gain multiplies its gate-drain overlap.
 * Up (switch drive): CAL (1.62 .. 1.98 V logic) -> CAL_HV / CALB_HV (0 / VIN).
 *   Cross-coupled 5 V PMOS (MP1, MP2) with NMOS pull-downs MN1 (gate CALN) and MN2 (gate CAL); CALN
 *   from an inverter on VDD18 inside the cell. CAL = 1: CAL_HV = VIN, CALB_HV = 0.
@@ -27,13 +27,17 @@
 .subckt lvlshift VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV
 
 *** Down-shifter, stage A (VIN domain, enabled by CAL)
-* MPA: pull-up, W/L = 0.5/2: 1 um2 of gate on AOUT, and a long channel that limits the crowbar
-*   current in cal while AOUT sits at the trip (9 to 31 uA peak over the corners, against 56 uA
-*   with W/L = 1/1); holds N1 at VIN in run mode (Vsg = VIN - 2.1 V >= 2.2 V).
-XMPA N1 AOUT VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MNA: input pull-down, same W/L as MPA; with the footer in series the trip lands at 1.8 to 2.2 V
-*   (VIN 4.3 to 5.7 V). AOUT's load at the trip, Miller included: 16 to 21 fF (<= 100 fF budget).
-XMNA N1 AOUT NF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MPA: pull-up, W/L = 0.42/1, the narrowest device and a short channel, to keep AOUT's capacitance
+*   in cal small: AOUT is the comparator's node there and its time constant sets the decision error
+*   (docs/design-notes.md, comparator settling). At 0.5/2 the stage loaded AOUT with 8.8 to 12.0 fF
+*   at the trip (Miller included); at 0.42/1 with 3.9 to 4.9 fF, since the shorter channel also
+*   lowers the stage's gain. The price is the crowbar current while AOUT sits at the trip, 14 to
+*   45 uA over the corners in the ea bench's operating point (8 to 28 uA at 0.5/2), in cal only.
+*   Holds N1 at VIN in run mode (Vsg = VIN - 2.1 V >= 2.2 V).
+XMPA N1 AOUT VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MNA: input pull-down, same W/L as MPA for the same reason; with the footer in series the trip lands
+*   at 1.9 to 2.3 V over the corners.
+XMNA N1 AOUT NF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MNF: footer gated by CAL (1.62 V at worst): wide and short so that it drops little in series
 *   with MNA; open in run mode, which removes the crowbar path.
 XMNF NF CAL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

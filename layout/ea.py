@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devgen import generate  # noqa: E402
-from draw import Layout, snap  # noqa: E402
+from draw import LAYER, Layout, snap  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEV = os.path.join(ROOT, "build/gds/dev")
@@ -247,67 +247,89 @@ def tail(x0, y0):
     return out
 
 
-# ---- the mirror: XMP3/XMP4 (16/4 as two 8/4 halves) over XMP5/XMP6 (8/1 as two 4/1 halves), XMPC, XS3P --
+# ---- the mirror: XMP3/XMP4 (16/4 as two 8/4 halves) over XMP5/XMP6 (8/1 as two 4/1 halves), XS3P, XMPC --
+# AOUT runs in one column at the left of this block and of cascodes() below it, at x0 + 0.69 + AOUT_X.
+# XMP6's two halves abut on a shared drain there, XS3P and XS3N put their AOUT strips under it, and the
+# port leaves to the cell's left edge between the two rings. Every other net between the two blocks rises
+# to the right of the column, to keep AOUT's capacitance in cal low. XMN5's drain (LM) comes up at LM_X.
+AOUT_X, LM_X = 3.73, 11.82
+MIRROR_B = [0.975, AOUT_X - 0.645, AOUT_X + 0.645, 13.81, 23.375, 28.975]   # dummy, XMP6, XMP6, XMP5, XMP5, dummy
+MIRROR_C = [AOUT_X + 0.395, 8.31]                                         # XS3P, XMPC
+X_PA = 16.81
+
+
 def mirror(x0, y0):
-    """Sits over cascodes() with the same x0: AOUT (11.82), PC (4.62) and CAL_HV (1.7) run straight up."""
     A3 = lambda f: ("p8x4", mosfet("PA", "LM", "VIN", "VIN", f))  # noqa: E731
     A4 = lambda f: ("p8x4", mosfet("PO", "LM", "VIN", "VIN", f))  # noqa: E731
     B5 = lambda f: ("p4x1", mosfet("LM", "PC", "PA", "VIN", f))  # noqa: E731
     B6 = lambda f: ("p4x1", mosfet("AOUT", "PC", "PO", "VIN", f))  # noqa: E731
     rows, box = block(x0, y0, [
-        ([2.475, 12.215], [("p1x4", mosfet("PC", "PC", "VIN", "VIN")), ("p2x05", mosfet("VSET", "CAL_HV", "AOUT", "VIN"))]),
-        (5.6, [("p4x1", dummy("VIN")), B5(1), B6(0), B6(1), B5(0), ("p4x1", dummy("VIN"))]),
+        (MIRROR_C, [("p2x05", mosfet("VSET", "CAL_HV", "AOUT", "VIN")), ("p1x4", mosfet("PC", "PC", "VIN", "VIN", True))]),
+        (MIRROR_B, [("p4x1", dummy("VIN")), B6(0), B6(1), B5(1), B5(0), ("p4x1", dummy("VIN"))]),
         (5.6, [("p8x4", dummy("VIN")), A3(0), A4(0), A4(1), A3(1), ("p8x4", dummy("VIN"))])], "p", "VIN")
     c, b, a = rows
     out = {"box": box}
     ya, yb, ycc = a[0].y, b[0].y, c[0].y
     for y, row in ((ya + 2.5, a), (yb + 1.6, b)):
         track("VIN", y, row, x_from=ring_pin(box, "left", y, "VIN"), x_to=ring_pin(box, "right", y, "VIN"))
-    xl, xr = box[0] + 1.0, box[2] - 1.0
-    track("PA", ya + 0.8, a, x_from=xl)
+    x_pa, xr = x0 + 0.69 + X_PA, box[2] - 1.0
+    track("PA", ya + 0.8, a, x_from=x_pa)
     track("PO", ya - 0.8, a, x_to=xr)
-    track("PA", yb + 0.8, b, x_from=xl)
+    track("PA", yb + 0.8, b, x_from=x_pa)
     track("PO", yb, b, x_to=xr)
-    up("PA", xl, ya + 0.8, yb + 0.8)
-    lay.via("v2", xl, yb + 0.8, "PA")
+    up("PA", x_pa, ya + 0.8, yb + 0.8)
+    lay.via("v2", x_pa, yb + 0.8, "PA")
     up("PO", xr, ya - 0.8, yb)
     lay.via("v2", xr, yb, "PO")
-    x_lm = b[1].cx("L")          # LM: the gate bars of XMP3/4 down to XMP5's drains and out
+
+    # LM: the gate bars of XMP3/4 down to XMP5's drains, and on to where XMN5's drain comes up
+    x_lm = b[3].cx("L")
     y_lm = gates("LM", a, "B", x_from=x_lm)
-    track("LM", yb - 0.8, b)
+    track("LM", yb - 0.8, b, x_from=x0 + 0.69 + LM_X)
     up("LM", x_lm, y_lm, yb - 0.8)
     lay.via("v2", x_lm, yb - 0.8, "LM")
-    out["LM"] = (yb - 0.8, x_lm)
-    out["PC"] = gates("PC", b, "B", x_from=x0 + 0.69 + 4.62)
-    out["AOUT"] = (yb - 1.6, track("AOUT", yb - 1.6, b, x_from=x0 + 0.69 + 11.82))
+    out["LM"] = yb - 0.8
+
+    # join the left dummy's psdm to XMP6's, which is closer than the implant spacing allows
+    imp = next(p.bounding_box() for p in lay.devs["p4x1"].cell.polygons if (p.layer, p.datatype) == LAYER["psdm"])
+    lay.rect("psdm", b[0].x + imp[1][0], yb + imp[0][1], b[1].x + imp[0][0], yb + imp[1][1])
+
+    s3p, mpc = c
+    out["PC"] = gates("PC", b, "B", x_from=mpc.cx("L"))
+    out["AOUT"] = lay.pin(b[1], "R", yb - 1.6, "m3")
     for row in (a, b):
         for d in (row[0], row[-1]):
             bridge(d, "T", "L")
             bridge(d, "B", "L")
-    mpc, s3p = c
-    bridge(mpc, "T", "R")
-    lay.pin(mpc, "L", ycc)
-    lay.hw("m2", ycc, ring_pin(box, "left", ycc, "VIN"), mpc.cx("L"), "VIN")
+
+    # tie XMPC's gate to its drain and take its source right to the ring, away from AOUT
+    bridge(mpc, "T", "L")
+    lay.pin(mpc, "R", ycc)
+    lay.hw("m2", ycc, mpc.cx("R"), ring_pin(box, "right", ycc, "VIN"), "VIN")
     out["mpc"], out["s3p"], out["b"] = mpc, s3p, b
     return out
 
 
-# ---- the NMOS cascodes XMN3..5 over the switches XS1 XS2 XMPD XMNC XS3N, in a VSS ring ------------------------
-# Device origins (um from the ring's inner edge + 0.4): the cascodes at 3.4 pitch; below them the switches,
-# placed clear of the met3 lines that the cascodes send down (FLA 8.42, FLB 10.53, AOUT 11.82).
+# ---- the NMOS cascodes XMN4 XMN3 XMN5 over the switches XS3N XMPD XS1 XS2 XMNC, in a VSS ring ----------------
+# Device origins (um from the ring's inner edge + 0.4): the cascodes at 3.4 pitch; below them the switches.
+# XS3N sits with its AOUT strip under XMN4's drain, so that AOUT joins them on met1. The met3 lines through
+# the switches' row (FLB at 5.02 and FLA at 7.13 going down, FB down, VREF, CAL_HV, XMNC's NC and VSET up)
+# keep 0.3 um apart.
 NC_TOP = [0.975 + 3.4 * k for k in range(5)]
-NC_LOW = [0.725, 2.625, 4.9, 10.5, 16.0]      # XS1, XS2, XMPD, XMNC, XS3N
+NC_LOW = [AOUT_X + 0.395, 5.91, 8.61, 10.51, 16.31]   # XS3N, XMPD, XS1, XS2, XMNC
+X_CAL = 9.06
+X_VSET = 19.61
 
 
 def cascodes(x0, y0):
     n = lambda dev, *a, f=0: (dev, mosfet(*a, f))  # noqa: E731
     rows, box = block(x0, y0, [
-        (NC_LOW, [n("n2x05", "INN", "CALB_HV", "FB", "VSS"), n("n2x05", "INN", "CAL_HV", "VREF", "VSS", f=1),
-                  ("n1x05", mosfet("VSS", "CAL_HV", "VSET", "VSS"), "flip"), n("n1x8", "NC", "NC", "VSS", "VSS", f=1),
-                  n("n2x05", "AOUT", "CALB_HV", "VSET", "VSS")]),
-        (NC_TOP, [("n4x1", dummy("VSS")), n("n4x1", "LM", "PC", "LMC", "VSS", f=1), n("n4x1", "LMC", "NC", "FLA", "VSS", f=1),
-                  n("n4x1", "AOUT", "NC", "FLB", "VSS"), ("n4x1", dummy("VSS"))])], "n", "VSS")
-    (s1, s2, mpd, mnc, s3n), top = rows
+        (NC_LOW, [n("n2x05", "AOUT", "CALB_HV", "VSET", "VSS", f=1), ("n1x05", mosfet("VSS", "CAL_HV", "VSET", "VSS"), "flip"),
+                  n("n2x05", "INN", "CALB_HV", "FB", "VSS"), n("n2x05", "INN", "CAL_HV", "VREF", "VSS"),
+                  n("n1x8", "NC", "NC", "VSS", "VSS")]),
+        (NC_TOP, [("n4x1", dummy("VSS")), n("n4x1", "AOUT", "NC", "FLB", "VSS", f=1), n("n4x1", "LMC", "NC", "FLA", "VSS"),
+                  n("n4x1", "LM", "PC", "LMC", "VSS"), ("n4x1", dummy("VSS"))])], "n", "VSS")
+    (s3n, mpd, s1, s2, mnc), top = rows
     out = {"box": box, "top": top}
     yt, y1 = top[0].y, s1.y
     track("VSS", yt + 1.6, top, x_from=ring_pin(box, "left", yt + 1.6, "VSS"),
@@ -316,38 +338,42 @@ def cascodes(x0, y0):
     for d in (top[0], top[-1]):
         bridge(d, "T", "L")
         bridge(d, "B", "L")
-    out["LM"] = lay.pin(top[1], "L", yt + 0.8, "m3")
-    out["FLA"] = lay.pin(top[2], "R", yt - 0.8, "m3")
-    out["FLB"] = lay.pin(top[3], "L", yt - 0.8, "m3")
-    out["AOUT"] = lay.pin(top[3], "R", yt + 0.8, "m3")
-    x_nc = mnc.cx("L")
-    out["NCy"] = gates("NC", top, "T", x_from=x_nc)
+    out["AOUT"] = lay.pin(top[1], "L", yt + 0.8, "m3")
+    out["FLB"] = lay.pin(top[1], "R", yt - 0.8, "m3")
+    out["FLA"] = lay.pin(top[2], "L", yt - 0.8, "m3")
+    out["LM"] = lay.pin(top[3], "R", yt + 0.8, "m3")
+    x_nc = mnc.cx("R")
+    out["NC"] = (x_nc, gates("NC", top, "T", x_to=x_nc))
     out["PCy"] = gates("PC", top, "B")
+
     # the switches' row
     out["INN"] = (y1 + 0.75, track("INN", y1 + 0.75, [s1, s2], x_to=box[2] + 0.5))
-    out["VSET"] = (y1 + 0.2, track("VSET", y1 + 0.2, [mpd, s3n]))
-    out["CALB_HV"] = (s1.cy("T"), gates("CALB_HV", [s1, s2, s3n], "T"))
-    x_cal = snap(x0 + 0.69 + 1.7)
+    out["VSET"] = (y1 + 0.2, track("VSET", y1 + 0.2, [s3n, mpd], x_to=x0 + 0.69 + X_VSET))
+    out["CALB_HV"] = (s1.cy("T"), gates("CALB_HV", [s3n, s1], "T"))
+    x_cal = snap(x0 + 0.69 + X_CAL)
     yb = s1.cy("B")
-    gates("CAL_HV", [s1, s2], "B", x_from=x_cal, x_to=mpd.cx("B"))
+    gates("CAL_HV", [s1, s2], "B", x_from=mpd.cx("B"), x_to=x_cal)
     lay.pin(mpd, "B", mpd.cx("B"))
     lay.vw("m2", mpd.cx("B"), yb, mpd.cy("B"), "CAL_HV")
     out["CAL_HV"] = (x_cal, yb)
-    out["FB"] = lay.pin(s1, "L", y1, "m3")
-    out["VREF"] = lay.pin(s2, "R", y1, "m3")
-    bridge(mnc, "T", "L")
-    x, y = lay.pin(mnc, "L", y1 - 0.3, "m3")
-    lay.vw("m3", x, y, out["NCy"], "NC")
-    lay.via("v2", x, out["NCy"], "NC")
-    for d in (mnc, mpd):  # sources straight down to the ring on met1, clear of the gate bar
-        st = d.t["R"]
-        lay.rect("m1", st[0] + 0.1, box[1] + 0.03, st[2] + 0.1, st[1] + 0.3, "VSS")
-    # AOUT: the cascode's drain down to XS3N's on a met2 jog
-    xa = out["AOUT"][0]
-    lay.vw("m3", xa, out["AOUT"][1], y1 - 0.75, "AOUT")
-    lay.via("v2", xa, y1 - 0.75, "AOUT")
-    lay.pin(s3n, "R", y1 - 0.75)
-    lay.hw("m2", y1 - 0.75, xa, s3n.cx("R"), "AOUT")
+    out["FB"] = lay.pin(s1, "L", y1 - 0.5, "m3")
+    out["VREF"] = lay.pin(s2, "L", y1 - 0.5, "m3")
+    bridge(mnc, "T", "R")
+    x, y = lay.pin(mnc, "R", y1 - 0.3, "m3")
+    lay.vw("m3", x, y, out["NC"][1], "NC")
+    lay.via("v2", x, out["NC"][1], "NC")
+
+    # sources straight down to the ring on met1, clear of the gate bar
+    for d, key, dx in ((mnc, "L", -0.1), (mpd, "R", 0.1)):
+        st = d.t[key]
+        lay.rect("m1", st[0] + dx, box[1] + 0.03, st[2] + dx, st[1] + 0.3, "VSS")
+
+    # join XS3N's drain to XMN4's on met1, stepping left past both gate bars
+    sa, sb = s3n.t["L"], top[1].t["L"]
+    xo = sa[0] - 0.35
+    lay.rect("m1", xo, sa[3] - 0.23, sa[2], sa[3], "AOUT")
+    lay.rect("m1", xo, sa[3] - 0.23, xo + 0.23, sb[1] + 0.23, "AOUT")
+    lay.rect("m1", xo, sb[1], sb[2], sb[1] + 0.23, "AOUT")
     return out
 
 
@@ -619,28 +645,32 @@ def floorplan():
     dv = divider(164.3, 42.5)
     cg = cap(147, 111.8)
     yT = s["t"][0].y
-    mb, mc = m["b"][0].y, m["mpc"].y
+    mc = m["mpc"].y
 
     # FLA, FLB: the quad's lines and the cascodes' sources down to the sinks' tracks, which run on to the
     # trim array's spines at the left
-    for net, xq, xc_, dy in (("FLA", q["xc"] - 0.8, XO + 8.42, 0.6), ("FLB", q["xc"] + 0.8, XO + 10.53, -0.6)):
+    for net, xq, dy in (("FLA", q["xc"] - 0.8, 0.6), ("FLB", q["xc"] + 0.8, -0.6)):
         lay.hw("m2", yT + dy, tr["left"][net], q["xc"] + 1.0, net)
         lay.vw("m3", xq, q["FLA" if net == "FLA" else "FLB"][1], yT + dy, net)
         lay.via("v2", xq, yT + dy, net)
-        path(net, [c[net], (xc_, yT + dy)], "m3", "m2")
+        path(net, [c[net], (c[net][0], yT + dy)], "m3", "m2")
         lay.vw("m3", tr["left"][net], tr["y_hi"], yT + dy, net)
         lay.via("v2", tr["left"][net], yT + dy, net)
 
-    # AOUT: the cascode's drain straight up through XS3P to the mirror's output track
-    path("AOUT", [c["AOUT"], (XO + 11.82, m["AOUT"][0])], "m3", "m2")
+    # AOUT: XMN4's drain straight up through XS3P to XMP6's shared drain, and out to the port at the
+    # cell's left edge between the two rings. AOUT is the comparator's node in cal, where every fF on it
+    # slows the decision, so the column is short and every other net joining the blocks stays to its right.
+    path("AOUT", [c["AOUT"], m["AOUT"]], "m3", "m3")
     lay.pin(m["s3p"], "L", mc, "m3")
-    lay.label("AOUT", "m2", XO + 14.0, m["AOUT"][0])
+    y_port = snap(c["box"][3] + 1.7)
+    lay.via("v2", c["AOUT"][0], y_port, "AOUT")
+    lay.hw("m2", y_port, 1.15, c["AOUT"][0], "AOUT")
+    lay.label("AOUT", "m2", 1.3, y_port)
     # LM: XMN5's drain up to the mirror
-    lay.hw("m2", mb - 0.8, XO + 3.73, m["LM"][1], "LM")
-    path("LM", [c["LM"], (XO + 3.73, mb - 0.8)], "m3", "m2")
+    path("LM", [c["LM"], (c["LM"][0], m["LM"])], "m3", "m2")
     # PC: XMPC's drain to the mirror's cascode gates, the cascode XMN5's gate and on to XMNP3 in the sinks
-    x_pc = XO + 4.62
-    lay.pin(m["mpc"], "R", mc, "m3")
+    x_pc = m["mpc"].cx("L")
+    lay.pin(m["mpc"], "L", mc, "m3")
     lay.vw("m3", x_pc, m["PC"], c["PCy"], "PC")
     lay.via("v2", x_pc, m["PC"], "PC")
     lay.hw("m2", c["PCy"], x_pc, 22.5, "PC")
@@ -650,17 +680,18 @@ def floorplan():
     lay.hw("m2", t["PB"][0], 38.5, t["PB"][1][0], "PB")
     path("PB", [(38.5, t["PB"][0]), (38.5, 90), (s["PB"][0], 90), s["PB"]], "m2", "m3")
     # NC: XMPN's drain in the tail down to the cascodes' gates and XMNC
-    path("NC", [t["NC"], (t["NC"][0], 126.3), (39.2, 126.3), (39.2, 111.0), (XO + 6.355, 111.0),
-                (XO + 6.355, c["NCy"])], "m3", "m2")
+    path("NC", [t["NC"], (t["NC"][0], 126.3), (39.2, 126.3), (39.2, 110.5), (c["NC"][0], 110.5),
+                (c["NC"][0], c["NC"][1])], "m3", "m3")
     # RS and CS from the tail
     path("RS", [t["RS"], (t["RS"][0], 125.3), (71.5, 125.3), (71.5, r["yp"])], "m3", "m2")
     path("CS", [(60.0, t["CS"][0]), (60.0, q["CS"][1])], "m2", "m2")
     # VSET: XMPD and XS3N up through XS3P to Cg's top plates
     s3p = m["s3p"]
     lay.pin(s3p, "R", mc + 0.5)
-    lay.hw("m2", mc + 0.5, s3p.cx("R"), XO + 13.3, "VSET")
-    lay.via("v2", XO + 13.3, mc + 0.5, "VSET")
-    path("VSET", [(XO + 13.3, c["VSET"][0]), (XO + 13.3, cg["vset"]), (cg["t0"] + 0.3, cg["vset"])], "m2", "m4")
+    x_vset = c["VSET"][1][1]
+    lay.hw("m2", mc + 0.5, s3p.cx("R"), x_vset, "VSET")
+    lay.via("v2", x_vset, mc + 0.5, "VSET")
+    path("VSET", [(x_vset, c["VSET"][0]), (x_vset, cg["vset"]), (cg["t0"] + 0.3, cg["vset"])], "m2", "m4")
     lay.label("VSET", "m4", cg["t0"] + 1.0, cg["vset"])
     # CAL_HV: XS2 and XMPD up to XS3P's gate
     yj = mc - 1.275
@@ -669,8 +700,8 @@ def floorplan():
     lay.via("v2", c["CAL_HV"][0], yj, "CAL_HV")
     lay.pin(s3p, "B", s3p.cx("B"))
     lay.hw("m2", yj, c["CAL_HV"][0], s3p.cx("B"), "CAL_HV")
-    lay.label("CAL_HV", "m2", XO + 10.0, yj)
-    lay.label("CALB_HV", "m2", XO + 10.0, c["CALB_HV"][0])
+    lay.label("CAL_HV", "m2", c["CAL_HV"][0] - 1.0, yj)
+    lay.label("CALB_HV", "m2", XO + 6.0, c["CALB_HV"][0])
     # INN: the switches to the quad's gate line
     lay.hw("m2", c["INN"][0], c["INN"][1][1], q["box"][0] + 0.7, "INN")
     lay.via("v2", q["box"][0] + 0.7, c["INN"][0], "INN")
