@@ -27,7 +27,7 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-whole-tt: $(VVP)
+whole-tt: $(VVP) gds
 	signoff sim signoff/ldo.toml whole --corner tt --samples 0 -j $(JOBS)
 
 doc/whole_tt.png: whole-tt benches/plot_whole.py
@@ -50,7 +50,7 @@ gds:
 
 CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc,sf_hot,fs_cold
 
-crossings: $(VVP)
+crossings: $(VVP) gds
 	mkdir -p build
 	cat signoff/ldo.toml benches/crossing_corners.toml > build/crossings.toml
 	@# the log first, then its text: a pipe into tee would hide a failed run's exit status

@@ -159,4 +159,43 @@ Review of the overload change
 The change in doc/overload.md was read against the specification, with concrete cases worked by
 simulation on its prototype, before it was built.
 
-CHANGE_REVIEW_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - tag
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The loop bench's reason for wrapping the phase was wrong. Above about 12 pF at no load the
+       local return ratio at XG turns over and its phase passes +180 deg near 3 MHz with 26 dB of
+       gain left (ff_cold, 15 pF, 400 points a decade), so the loop is conditionally stable there and
+       a wrapped margin alone can't show an encirclement. The closed loop was stable (a 20 uA pulse
+       at 12.5 and 15 pF left 1.3e-11 V after 2 us).
+     - low
+     - Reason corrected in benches/loop.sp and doc/overload.md; a closed-loop check added.
+     - loadstep 0 <-> 100 uA at 5 and 15 pF, every corner: light_step_ring_hi, light_step_ring_lo.
+   * - C2
+     - The power-up load bound named the wrong corner. A 1.6 mA constant-current load from power-up
+       held the rail at 0.20 V at ss_cold and started in 1.64 us at ss_hot; with mismatch the
+       ss_cold folded limit is about 1.3 mA (worst of 8 samples 1.39 mA).
+     - low
+     - doc/overload.md and the README state the bound at ss_cold, 1.3 mA, above the 800 uA load.
+     - short bench over 8 samples (exploration); README operating conditions.
+   * - C3
+     - Note, not a fault: releasing a 2.3 mA overload in 10 ns at ff_cold overshoots to 3.473 V (under
+       3.6 V), far outside the 100 ns load edges.
+     - note
+     - None.
+     - short_release_peak (10 Ohm short released at every corner).
+
+Cases worked that held: the 10 Ohm short at the four corners and the five crossings (1.68 to 2.90 mA,
+peak after release 3.2998 V at most), soft overloads of 3 Ohm to 2.2 kOhm (largest VIN current
+3.91 mA at 400 Ohm, ff_cold, no oscillation of the limit), the limit's knee (regulating at 1.5 mA in
+the worst ss_cold sample), the parked rail and start-up into 400 uA, 800 uA and 1.2 mA (VSET at
+0.69 uV at most while parked, 3.275 V reached 0.74 to 1.64 us after CAL falls), and the 60 points of
+the rail-range margin rows. Not worked in that review: the load step at the range ends, the whole
+and seq benches, rejection, line, mismatch of the margins and the extracted ea. These are covered by
+the sign-off run.

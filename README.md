@@ -9,117 +9,172 @@ the amplifier's offset at power-up, with the amplifier itself as the comparator.
 
 ```
  VIN ─┬──────────────────────────────┬─────────────────────────────────────────┐
-      │ ea                           │ fvf                                     │
+      │ ea (drawn)                   │ fvf                                     │
  VREF ┼─► INP ┐                      │      MPL (20 uA)        MP (pass, 100/0.5)│
       │       ├ OTA ─ AOUT ─S3─ VSET ─► MC gate       X ─────────┤gate          │
   FB ─┼─S1─► INN ┘ ▲    │      │  Cg │  MC: VOUT → F   ▲  MN cascode F → X     │
- VREF ┼─S2─┘  trim DAC  │     Mpd    │  MB: F → VSS    Cf: VOUT → X (2.25 pF)  │
-      │ TRIM[5:0]─┘      │            │  MCL clamp: X held at VIN until IBIAS flows
-      │                  ▼            │                                      VOUT ─┬─ 10 pF + load
-      │ lvlshift: AOUT ─► CMP (1.8 V)     CAL ─► CAL_HV, CALB_HV (0 / VIN)          │
+ VREF ┼─S2─┘  trim DAC  │     Mpd    │  MB: F → VSS    Cf + RZ||CZ: VOUT → X    │
+      │ TRIM[5:0]─┘      │            │  MS senses MP: excess over 2 IBIAS lifts X, pulls VSET down
+      │                  ▼            │  MCL clamp: X held at VIN until IBIAS flows
+      │ lvlshift: AOUT ─► CMP (1.8 V)     CAL ─► CAL_HV, CALB_HV (0 / VIN)   VOUT ─┬─ 5 to 15 pF + load
       │                                                         div: 7R over 4R, FB = VOUT / 2.75
  sar_trim (1.8 V logic, outside the analog top): CLK, EN, CMP ─► TRIM[5:0], TRIMB[5:0], CAL, DONE
 ```
 
 ## Results
 
-Every figure below is from the **schematic** (all four analog blocks as transistors, with junction
-areas and estimated wire loads; no block is drawn or extracted yet), made by
-`signoff run signoff/ldo.toml` on this tree (the run that .ci/run makes; "the sign-off run" below), corners tt (5.0 V, 27 C), ss_hot (4.5 V, 125 C, high
-R and C), ss_cold (4.5 V, -40 C, high R and C), ff_cold (5.5 V, -40 C, low R and C); mismatch rows
-with 8 fixed-seed samples at each corner. "Worst" is the worst value over the corners (and samples).
+The figures below come from `signoff run signoff/ldo.toml` on this tree, the run that .ci/run makes
+("the sign-off run"). The error amplifier is the **extracted** layout (layout/ea.py, capacitance
+only); fvf, div and lvlshift are **schematics** with junction areas and estimated wire loads. The
+corners are tt (5.0 V, 27 C), ss_hot (4.5 V, 125 C, high R and C), ss_cold (4.5 V, -40 C, high R and
+C) and ff_cold (5.5 V, -40 C, low R and C). The mismatch rows run 8 fixed-seed dies, and die k is the
+same die at every corner. "Worst" is the worst value over the corners and dies.
 
 | row | limit | worst figure | at | bench |
 |---|---|---|---|---|
 | output at 800 uA, nominal devices (function_tt, function) | 3.30 V +- 25 mV | 3.2980 V | ff_cold (tt: 3.2982 V) | whole |
-| output after calibration, 400 and 800 uA (trimmed_400, trimmed_800) | 3.30 V +- 25 mV | 3.2964 to 3.3013 V | 32 samples | whole |
-| output error before trim, code 100000 (printed) | printed | -14.8 to +10.0 mV | 32 samples | untrimmed |
+| output after calibration, 400 and 800 uA (trimmed_400, trimmed_800) | 3.30 V +- 25 mV | 3.2939 to 3.2999 V | 8 dies, 4 corners | whole |
+| output error before trim, code 100000 (printed) | printed | -13.0 to +2.2 mV | 8 dies, 4 corners | untrimmed |
 | calibration time | <= 100 us | 78.0 us | all | whole |
-| start-up time after DONE | <= 20 us | 1.64 us | ss_hot | whole |
+| start-up time after DONE | <= 20 us | 1.73 us | ss_hot | whole |
 | start-up peak | <= 3.6 V | 3.298 V | ss_hot | whole |
-| load-step undershoot / overshoot, 400 <-> 800 uA in 100 ns | <= 80 mV | 23.9 / 20.5 mV | ss_hot | loadstep |
-| settling, 1 us after each edge | <= 5 mV | 0.16 / 0.15 mV | ss_hot | loadstep |
-| supply rejection, 0.2 V at 100 kHz, 800 uA | >= 24 dB | 57.3 dB | ss_hot | ripple |
-| line regulation, 4.5 to 5.5 V, 800 uA | <= 15 mV | 0.13 mV | - | line |
-| phase margin, global loop, 400 and 800 uA | >= 45 deg | 83.0 deg (crossover 0.64 to 1.49 MHz) | ff_cold | loop |
-| phase margin, local loop, 400 and 800 uA | >= 45 deg | 69.0 deg (crossover 34 to 67 MHz) | ff_cold, 400 uA | loop |
-| quiescent current, load excluded | <= 130 uA at tt | 104.0 uA | tt | whole |
-| power sequences, peak output (project row) | <= 3.6 V | 3.299 V | ss_hot | seq |
-| logic bench failures / unknowns after reset | 0 / 0 | 0 / 0 (1831 checks) | Icarus | sar |
+| load-step undershoot / overshoot, 400 <-> 800 uA in 100 ns | <= 80 mV | 20.4 / 19.8 mV | ss_hot | loadstep |
+| settling, 1 us after each edge | <= 5 mV | 0.20 / 0.18 mV | ss_hot | loadstep |
+| supply rejection, 0.2 V at 100 kHz, 800 uA | >= 24 dB | 56.5 dB | ss_hot | ripple |
+| line regulation, 4.5 to 5.5 V, 800 uA | <= 15 mV | 0.13 mV | ss_hot | line |
+| phase margin, global loop, 400 and 800 uA | >= 45 deg | 81.9 deg (crossover 0.60 to 1.40 MHz) | ff_cold, 800 uA | loop |
+| phase margin, local loop, 400 and 800 uA | >= 45 deg | 53.3 deg (crossover 37 to 140 MHz) | ff_cold, 800 uA | loop |
+| quiescent current, load excluded | <= 130 uA at tt | 106.6 uA | tt | whole |
+| logic bench failures / unknowns after reset | 0 / 0 | 0 / 0 | Icarus | sar |
 | flow: setup / hold slack, route violations | >= 0 / >= 0 / 0 | 5.68 / 0.25 ns, 0 | ss and ff Liberty, 5% derate | flow |
 | model against transistors | <= 20 % | not built (pending) | - | model |
-| stretch: deviation 20 mV | printed | 23.9 mV, not met | ss_hot | loadstep |
-| stretch: rejection 32 dB | printed | 57.3 dB, met | ss_hot | ripple |
+| stretch: deviation 20 mV | printed | 20.4 mV, not met | ss_hot | loadstep |
+| stretch: rejection 32 dB | printed | 56.5 dB, met | ss_hot | ripple |
 
-The specification judges the load-step, settling, rejection and phase-margin rows with the error
-amplifier drawn and extracted; ea is not drawn yet, so those rows stand in signoff/pending as met on
-the schematic only. Block rows (ea gain 84.6 dB at worst, trim step 0.522 to 0.531 mV, range
-+-16.44 mV at worst; level-shifter run current 0.35 uA at worst) are in the same run's table
-(build/signoff/ldo/spec/table.md after a run).
+The project's own rows, from the same run:
 
-The whole bench at tt (`make`): supplies rise at 0 to 1 us; the logic's state is unknown until its
-third clock edge (23 us), so the rail may come up untrimmed until then; EN at 25 us; six decisions;
-DONE at 103 us; the rail rises from its parked level (1.29 V) to 3.30 V in 1.1 us; 400 uA at 135 us,
-800 uA at 150 us.
+| row | limit | worst figure | at | bench |
+|---|---|---|---|---|
+| VIN current in a 10 Ohm short, from 2 us after it closes (short_current) | <= 5 mA | 2.90 mA | ff_cold | short |
+| output after the short is released (short_release_peak) | <= 3.6 V | 3.2997 V | ss_hot | short |
+| output at a 1.2 mA load (limit_clear) | 3.30 V +- 25 mV | 3.2994 V | ff_cold | short |
+| global margin, 0 to 800 uA, 5 to 15 pF (pm_global_rail) | >= 45 deg | 81.8 deg | ff_cold, 15 pF, no load | loop |
+| local margin, 0 to 800 uA, 5 to 15 pF (pm_local_rail) | >= 45 deg | 51.7 deg | ff_cold, 15 pF, no load | loop |
+| load step at 5 and 15 pF (deviation_*_rail, settle_*_rail) | <= 80 mV, <= 5 mV | 20.5 / 19.8 mV, 0.20 mV | ss_hot, 15 pF | loadstep |
+| ringing after a 0 <-> 100 uA step at 5 and 15 pF (light_step_ring_*) | <= 1 mV | 1.5e-7 mV | ss_hot, 15 pF | loadstep |
+| AOUT's time constant in cal (ea_aout_tau) | <= 13 us | 11.07 us | tt | ea |
+| power sequences, peak output, 15 cases (seq_peak) | <= 3.6 V | 3.345 V | logic woken with DONE = 1, code 111111 | seq |
+
+The block rows (ea gain 84.7 dB at worst, trim step 0.522 to 0.531 mV, range +-16.43 mV at worst,
+level-shifter run current 0.35 uA at worst) stand in the same run's table,
+build/signoff/ldo/spec/table.md. Compared with the first circuit (schematic ea, no current limit)
+the local margin at 400 and 800 uA fell from 69.0 to 53.3 deg, because the zero resistor that holds
+the light-load margin raises the crossover at every load. The load-step deviation fell from 23.9 to
+20.4 mV for the same reason. Settling at ss_hot rose from 0.16 to 0.20 mV and the quiescent current
+from 104.0 to 106.6 uA, inside the 110 uA design target. The stretch deviation of 20 mV is missed by
+0.4 mV. The current limit, its foldback and the anti-windup on VSET are described in
+doc/overload.md.
+
+The whole bench at tt (`make`): the supplies rise at 0 to 1 us, the logic's state is unknown until
+its third clock edge (23 us), so the rail may come up untrimmed until then, EN rises at 25 us, six
+decisions follow, DONE rises at 103 us, the rail rises from its parked level (1.25 V) to 3.30 V in
+1.1 us, and the load steps to 400 uA at 135 us and to 800 uA at 150 us.
 
 ![whole bench at tt](doc/whole_tt.png)
 
+## The drawn error amplifier
+
+ea is drawn by layout/ea.py (gdstk, with each distinct device made once by the kit's Magic
+generators) and is 207 x 136 um (28,127 um2, signoff's ea.area_um2). `signoff run signoff/ea.toml`
+ends in SIGNOFF PASS: no DRC errors in Magic's full rules or the kit's KLayout deck, an LVS match in
+netgen, open-loop gain 84.7 to 89.2 dB on the extracted cell at the four corners, and the layout's
+planted fault caught.
+
+The input pair is a common-centroid quad with dummies in one n-well on CS, the replica pair and its
+cascodes are interdigitated halves in their own well, the 63 trim units form a 9 x 7 array with each
+bit point-symmetric about the centre unit and a ring of dummies, and the VREF divider is one array of
+75 units with a dummy at each end. Cg is a 2 x 2 array of 21 x 21 um MIM units joined on met4. AOUT is
+one short column beside the mirror (5.0 fF of extracted coupling).
+
+![ea layout](doc/ea_layout.png)
+
 ## Commands
 
-- `make` runs the main job: builds the logic's co-simulation model, runs the whole bench at tt on
-  the schematic and draws doc/whole_tt.png.
+- `make` runs the main job: builds the logic's co-simulation model and the GDS, runs the whole bench
+  at tt and draws doc/whole_tt.png.
 - `make test` passes the tests: pytest on the project's measurements, then `signoff run` on each
   configuration in signoff/ (this is what CI runs, through `.ci/run`).
 
-Other targets: `make rtl` (build/rtl/sar_trim_cosim.vvp), `make sizing` (gm/ID, ID/W, gm/gds and
-fT tables of both 5 V devices at the four corners, and the level shifter's delay against load, in
-build/sizing/).
+Other targets: `make rtl` (build/rtl/sar_trim_cosim.vvp), `make gds` (build/gds/ea.gds), `make
+sizing` (gm/ID, ID/W, gm/gds and fT tables of both 5 V devices at the four corners, and the level
+shifter's delay against load, in build/sizing/), `make crossings` (doc/crossings.md).
 
 ## Sign-off
 
-The project needs the machine's `signoff` command (see `signoff help`); it is the project's
-sign-off and the project writes no check of its own for what it checks. Its last line is the
-verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
-signoff/pending, the list of open items that CI prints; this tree ends in SIGNOFF OPEN.
+The project needs the machine's `signoff` command (see `signoff help`). It is the project's
+sign-off, and the project writes no check of its own for what it checks. Its last line is the
+verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
+signoff/pending, the list of open items that CI prints. signoff/ldo.toml ends in SIGNOFF OPEN (the
+model row is open) and signoff/ea.toml in SIGNOFF PASS.
 
-CI wall time: .ci/run on a clean clone with an empty HOME took 193 s and 216 s in two runs on
-8 cores (pytest and the sign-off run; .ci/run prints its own time on its last line). One
-whole-bench mismatch sample at ss_cold took 15.5 s of ngspice (an earlier sign-off run of the same
-bench, six runs in parallel).
+CI_WALL_TIME
 
-Mismatch sample k is the same die in the whole and the untrimmed benches: the regulator is the first
-instance of both decks, and both print fvf's MC threshold shift (dvt_mc_mv); the eight tt samples
-read the same values in both (0.82, 2.42, 2.54, -1.73, -2.83, 2.82, -3.25, -3.32 mV).
+Mismatch die k is the same die in the whole and the untrimmed benches, because the regulator is the
+first instance of both decks. Both print fvf's MC threshold shift (dvt_mc_mv), and the eight tt dies
+read the same values in both (-0.71, 3.37, 1.04, 0.77, 0.26, -2.63, 4.06, -1.49 mV).
 
 The crossings of the ranges (fast and hot at low supply, slow and cold against low passives, fast
-and cold against high passives, sf hot, fs cold) are run by `make crossings`, outside CI; every
-block kept working and every binding row held there: doc/crossings.md.
+and cold against high passives, sf hot, fs cold) are run by `make crossings`, outside CI, and
+recorded in doc/crossings.md.
 
 ## Operating conditions
 
+| condition | value |
+|---|---|
+| VIN | 4.5 to 5.5 V |
+| VDD18 (logic) | 1.62 to 1.98 V |
+| VREF | 1.20 V, through up to 1 kOhm (the trim's unit-current divider draws 0.43 uA) |
+| IBIAS | 5 uA into the pin (4 to 6 uA over the corners) |
+| CLK | 100 kHz |
+| load | 0 to 800 uA, edges of 100 ns or slower |
+| rail capacitance | 5 to 15 pF |
+| constant-current load present at power-up | under 1.3 mA (the folded current limit at ss_cold, with mismatch) |
+| current limit | 1.5 mA (ss_cold) to 2.6 mA (ff_cold) before the output falls 25 mV, 1.7 to 2.9 mA from VIN in a short |
+
 - EN rises only after VIN, VDD18, VREF, IBIAS and CLK are valid, and after EN has been low for at
-  least three rising CLK edges: the logic has no reset pin and no initial values, and its state
-  becomes known only through those samples. EN low again (two samples) re-arms the calibration.
+  least three rising CLK edges. The logic has no reset pin and no initial values, so its state
+  becomes known only through those samples.
+- Calibration takes 8 rising CLK edges after EN (78 us at 100 kHz), so its time follows the clock.
+- EN low for two clock samples re-arms the calibration. The rail then parks at about 1.3 V (1.13 to
+  1.36 V over the corners) for about 80 us with the load attached, and rises to 3.30 V within 2 us
+  after DONE.
 - Until the power-good block (VIN under-voltage lockout, VDD18 power-on reset, soft start) exists,
-  EN high before the supplies are valid can latch a wrong code: a stated limit.
-- VIN, ripple and transients included, stays at or below 5.5 V: several 5 V devices hold their gate
-  oxide at the full input (doc/design-notes.md, device stress).
-- Inputs: VREF 1.20 V (the trim's unit-current divider draws 0.43 uA from it), IBIAS 5 uA into the
-  pin, VDD18 1.62 to 1.98 V, CLK 100 kHz.
+  EN high before the supplies are valid can latch a wrong code, a stated limit. Logic that wakes
+  with DONE = 1 keeps its woken code until EN is seen low: code 111111 gives 3.345 V and 000000
+  gives 3.253 V (seq cases 6 to 15).
+- Several 5 V devices hold their gate oxide at the full input, because the switch drives swing from
+  0 to VIN (doc/design-notes.md, device stress). VIN, ripple and transients included, must stay at
+  or below 5.5 V for the gate oxide. The ripple bench's 0.2 V on a 5.5 V input (5.7 V peaks) lies
+  beyond that and is a test condition only.
 
 ## Layout of the tree
 
-- cells/: ea, fvf, div, lvlshift (one block a file, hand-written SPICE; two regular arrays in
-  ea.spice were typed out by a loop, as its comments say) and the top ilmfastrail.spice.
-- rtl/: sar_trim.sv, its d_cosim wrapper, and sar_trim_io.spice (the logic with the kit's hd cells
-  where it meets the analog). tb/: the logic's Icarus bench. flow/: the kit's ORFS flow on sar_trim.
-- benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple, line, loop, seq, ea, lvlshift),
-  the start-up measurement (startup.py) and the device stress scan (stress.py). sizing/: gm/ID and
-  delay tables.
-- tests/: pytest; tests/cases/ (the co-simulation deck), tests/faults/ (planted faults, each a patch
-  that signoff applies to a copy).
-- docs/: design notes (failures, cause, fix), the review table (DR1 to DR9), the crossings;
-  doc/design_review.rst (cases raised on the plan that held, and the rows that now guard them).
+- cells/: ea, fvf, div, lvlshift (one block a file, hand-written SPICE, except two regular arrays in
+  ea.spice that cells/ea_arrays.py typed out, as its comments say) and the top ilmfastrail.spice.
+- layout/: ea.py (the drawn ea), devgen.py (the kit's Magic generators), draw.py (primitives),
+  plot_layout.py (doc/ea_layout.png).
+- rtl/: sar_trim.sv, its d_cosim wrapper (with the bench-only wake pins) and sar_trim_io.spice (the
+  logic with the kit's hd cells where it meets the analog). tb/: the logic's Icarus bench. flow/:
+  the kit's ORFS flow on sar_trim.
+- benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple, line, loop, short, seq, ea,
+  lvlshift), the start-up measurement (startup.py) and the device stress scan (stress.py).
+  sizing/: gm/ID and delay tables.
+- tests/: pytest, tests/cases/ (the co-simulation deck), tests/faults/ (planted faults, each a patch
+  that signoff applies to a copy: cf_undersized and the two logic faults in signoff/ldo.toml, the
+  layout's ea_layout_cg_column_unjoined in signoff/ea.toml).
+- doc/: design notes (failures, cause and fix, device stress, comparator settling), overload.md
+  (the current limit, the anti-windup and the light-load fix), design_review.rst (every case raised
+  on the plan or the circuit and the run that covers it), crossings.md, and the README's plots.
 - The reference design cited in the plan, "Design of a 5 V-to-3.3 V Fast-Transient
   Flipped-Voltage-Follower LDO for GaN Gate Driver Applications", reports 16.2 dB of rejection at
-  100 kHz; this design is not derived from it.
+  100 kHz. This design is not derived from it.

@@ -1,7 +1,7 @@
 # Design notes: failures met, cause and fix
 
 Each entry is a failure seen in a simulation or a test of this project, with its cause and the fix
-that now stands in the sources. Figures are from the schematic (no block is drawn yet).
+that now stands in the sources. Figures are from the schematic unless a note names the extracted ea.
 
 ## fvf (cells/fvf.spice)
 1. **No model for a 40 um long NMOS.** The clamp's first weak sink, one nfet_g5v0d10v5 w=0.42 l=40,
@@ -71,6 +71,42 @@ that now stands in the sources. Figures are from the schematic (no block is draw
 20. **`make crossings` passed whatever the run said**: signoff sim's output went through a pipe into tee,
     whose exit status make saw. Fix: the log is written first and the run's own status is returned;
     the target now shows that the tt-only row ea_current is held to the crossings too (doc/crossings.md).
+
+## Overload, light load and the drawn amplifier (cells/fvf.spice, layout/ea.py)
+21. **The loop bench read a 391 deg margin** (15 pF, no load). Cause: above about 12 pF at no load the
+    local return ratio at XG turns over and its phase rises through +180 deg with gain left, so the
+    unwrapped phase at crossover reads +231 deg. Fix: the phase at crossover is wrapped into
+    (-360, 0], and a closed-loop check (loadstep's ring figures after a 0 <-> 100 uA step at 5 and
+    15 pF) stands behind the margin.
+22. **A short drew 33 to 44 mA whatever the limit did.** Cause: with F at about 1.1 V, MC's drain
+    junction (F into its well on VOUT) was forward biased in a short and pulled X down like MC itself.
+    Fix: MN's gate biased from one weak diode (w/l 1/4), so F sits at 0.36 to 0.54 V.
+23. **A sense device feeding F doubled the load-step deviation** (52.0 / 50.8 mV at ss_hot). Cause:
+    its current grows with the load and took MC's share of MB's current (16 uA at 800 uA). Fix: a
+    threshold on the sensed current, and gain only on the excess.
+24. **A cascode on the sense device, gated by VSET, had a stuck state** with VSET at the input and no
+    sense current, so nothing pulled VSET down. Fix: no cascode; the sense device is l = 1.
+25. **An NMOS diode from VSET to VOUT let VSET wind up to 4.76 V** in a 2.3 mA overload (tt). Cause:
+    body effect put its threshold near 1.7 V with VOUT at 3 V. Fix: a pull-down on VSET driven by the
+    limit's excess current.
+26. **A 1/0.5 sense device gave ratios of 61 to 107** against MP, with drain voltage and current.
+    Fix: a 1/1 sense device and a current threshold, with the ratio (230 regulated, 310 in a short)
+    inside the sizing.
+27. **The zero resistor alone cut the 5 pF, 800 uA local margin to 44.1 deg** (4 kOhm, ff_cold).
+    Cause: its pole with X's capacitance. Fix: CZ (0.4 pF) bypasses RZ above about 90 MHz.
+28. **AOUT's time constant missed 13 us once ea was drawn** (15.0 us at tt, 13.17 us at ss_hot against
+    that run's own bound of 13.23 us; extracted ea, `signoff sim signoff/ldo.toml ea`). Cause: 8.2 fF
+    of drawn AOUT wiring beside VSET's riser and between the LM and PC lines. Fix: AOUT is one short
+    column left of the cascode and mirror (MP6's halves on a shared drain, S3 beside MN4, the port at
+    the cell's edge), 5.0 fF of coupling, and the level shifter's MPA and MNA at 0.42/1 (3.9 to 4.9 fF
+    at the trip, Miller part included). The crowbar current at the trip in cal rises to 14 to 45 uA
+    (it flows only while AOUT crosses the trip in cal).
+29. **The operating point needs ngspice's transient fallback at ss_cold** (loop at 800 uA, untrimmed,
+    ripple and line, the sign-off run): gmin and source stepping fail, which they did not with the
+    first fvf. The state that the transient finds is the regulating one. The loop bench at 800 uA reads
+    DC loop gains of 77.3 dB (global) and 71.4 dB (local) and margins within 0.2 deg of the 400 uA run,
+    whose operating point converges directly. The cause is not isolated yet (the new current-limit
+    mirror idles its diode nodes near zero current), so the note stands open.
 
 ## Logic woken in a set state (seq cases 6 to 15)
 
@@ -157,12 +193,22 @@ Figures from `signoff sim signoff/ldo.toml ea --corner CORNER` on the schematic,
 
 Row ea_aout_tau holds tau to 13 us at every corner, the smallest of the four bounds (ss_hot)
 rounded down. A lower R lowers tau and V_step together and keeps the condition, but capacitance
-added to AOUT raises tau alone, and that is what the row catches once ea is drawn. At tt the
-28.2 fF split into 9.3 fF for the level shifter's input (MPA and MNA, Miller part included, read
-through a 0 V probe in a copy of the tt run), 10 fF of estimated wire and 8.9 fF of the amplifier's
-own (MN4 and MP6 drains, S3). At 13 us AOUT may carry 32 fF at tt (13 us / 0.405 GOhm), so the
-drawn amplifier and its route to the level shifter may add about 4 fF to the schematic's estimate.
-The plan's 100 fF bound would give a tau of 33 to 41 us and an error of 0.6 to 0.9 of a step.
+added to AOUT raises tau alone. The table above is the schematic with the first level shifter input
+(MPA and MNA 0.5/2). Once ea was drawn the row failed (design note 28), and the fix brought AOUT to
+26.4 to 27.6 fF on the extracted ea (`signoff sim signoff/ldo.toml ea`, four corners, 8 samples):
+
+| corner | R (GOhm) | C (fF) | tau (us) | trip (V) | dV (V) | V_step (V) | bound (us) | x_err (steps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.415 | 26.7 | 11.07 | 2.13 | 2.68 | 13.9 | 17.3 | 0.13 |
+| ss_hot | 0.366 | 27.1 | 9.91 | 2.01 | 2.28 | 8.65 | 13.7 | 0.15 |
+| ss_cold | 0.342 | 27.6 | 9.45 | 1.92 | 2.45 | 10.7 | 15.2 | 0.12 |
+| ff_cold | 0.355 | 26.4 | 9.38 | 2.26 | 3.04 | 15.8 | 17.3 | 0.10 |
+
+At tt the 26.7 fF split into 4.1 fF for the level shifter's input, 10 fF of estimated wire between
+the blocks (the top level is not drawn), 8.4 fF of the amplifier's own drains and S3, and 4.2 fF of
+drawn AOUT wiring. Over the 32 mismatch samples every tau stays under its own sample's bound, the
+closest being ss_hot sample 3 (9.88 us against 11.34 us). The plan's 100 fF bound would give a tau
+of 33 to 41 us and an error of 0.6 to 0.9 of a step.
 
 Note that the four corners pair the highest input with ff only. Combining ff_cold's dV with
 ss_hot's V_step gives a bound of 11.0 us, which tt's 11.4 us would miss, but no corner has both. At
