@@ -1,5 +1,5 @@
 # ilmfastrail: build, main job and tests.
-#   make        the main job: the whole bench at tt (schematic) and its plot, doc/whole_tt.png
+#   make        the main job: the whole bench at tt (extracted ea) and its plot, doc/whole_tt.png
 #   make test   pytest, then `signoff run` on each configuration in signoff/
 #   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
 #   make sizing the gm/ID and delay tables (build/sizing/)
@@ -54,7 +54,7 @@ crossings: $(VVP) gds
 	mkdir -p build
 	cat signoff/ldo.toml benches/crossing_corners.toml > build/crossings.toml
 	@# the log first, then its text: a pipe into tee would hide a failed run's exit status
-	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq \
+	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq short \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) > build/crossings.log; \
 		status=$$?; cat build/crossings.log; exit $$status
 
