@@ -117,7 +117,9 @@ verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all th
 signoff/pending, the list of open items that CI prints. signoff/ldo.toml ends in SIGNOFF OPEN (the
 model row is open) and signoff/ea.toml in SIGNOFF PASS.
 
-CI_WALL_TIME
+CI wall time: .ci/run on a clean clone with an empty HOME took 512 s on 8 cores (pytest, the GDS, and
+the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults; .ci/run prints
+its own time on its last line). The spec check of signoff/ldo.toml took 450 s of it.
 
 Mismatch die k is the same die in the whole and the untrimmed benches, because the regulator is the
 first instance of both decks. Both print fvf's MC threshold shift (dvt_mc_mv), and the eight tt dies

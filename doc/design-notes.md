@@ -253,6 +253,16 @@ largest value over the runs:
 | fvf MNN | Vds +5.50 | seq case 3 | 100.269 us | |
 | lvlshift MDP1 | Vgs -5.50 | seq case 1 | 98.000 us | |
 
+The scan was run again on this tree (fvf with the current limit, ea extracted) over the sign-off
+run's ff_cold folders (build/signoff/ldo/spec/BENCH/ff_cold for whole, ripple, loadstep and line,
+and seq cases 1 to 15). The same devices appear with the same peaks within 0.2 V (the extracted ea's
+devices under Magic's numbers: MPD, S3P and S1 read 5.51 to 5.54 V). One device of the current limit
+is added: fvf MS, the sense PMOS, with Vds -5.67 V at the ripple peak and -5.51 V in the whole bench,
+from VIN to its drain near VSS (within the device's drain rating, beyond the 5.5 V that this table
+holds to). The other limit devices (MT1 to MT3, MA, MA1, MA2, MY, MI1, MI2, MW1 to MW3) stay within
+5.5 V. The short bench was not scanned, because its analyses run inside .control, which the scan
+removes, so stress.py fails on it (no waveform).
+
 The same scan with `--limit 5.45` on the whole run and seq cases 1 and 4 adds the devices that sit
 at the input without passing it: lvlshift MDP2 to MDP8, and ea S1, S2 and S3N while VREF and the
 rail are still at 0 V (5.46 to 5.50 V). The swings fall into three kinds.
