@@ -117,7 +117,7 @@ verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all th
 signoff/pending, the list of open items that CI prints. signoff/ldo.toml ends in SIGNOFF OPEN (the
 model row is open) and signoff/ea.toml in SIGNOFF PASS.
 
-CI wall time: .ci/run on a clean clone with an empty HOME took 512 s on 8 cores (pytest, the GDS, and
+CI wall time: .ci/run on a clean clone with an empty HOME took 512 s and 558 s in two runs on 8 cores (pytest, the GDS, and
 the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults; .ci/run prints
 its own time on its last line). The spec check of signoff/ldo.toml took 450 s of it.
 
