@@ -8,6 +8,7 @@
 #               results recorded by hand in doc/crossings.md. It exits non-zero as things stand:
 #               --corner also holds the rows stated at tt alone to the crossings, and ea_current
 #               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see doc/crossings.md.
+#   make datasheet  the datasheet's curves (extracted ea) and its table, typed from the last sign-off run
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
 PYTHON ?= python3
@@ -57,6 +58,20 @@ crossings: $(VVP) gds
 	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq short \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) > build/crossings.log; \
 		status=$$?; cat build/crossings.log; exit $$status
+
+DATASHEET_RUNS := build/signoff/datasheet.sim
+SIGNOFF_VALUES := build/signoff/ldo/spec/values.csv
+
+.PHONY: datasheet
+datasheet: gds
+	@test -f $(SIGNOFF_VALUES) || { echo "$(SIGNOFF_VALUES) is missing: run signoff run signoff/ldo.toml first"; exit 1; }
+	mkdir -p build
+	cat signoff/ldo.toml benches/datasheet_benches.toml > build/datasheet.toml
+	signoff sim build/datasheet.toml curve_loadstep --corner ss_hot --samples 0 -j $(JOBS)
+	signoff sim build/datasheet.toml curve_loop --corner tt,ss_hot --samples 0 -j $(JOBS) --at iload=0,4e-4,8e-4
+	$(PYTHON) doc/datasheet_curves.py $(DATASHEET_RUNS).curve_loadstep/spec/curve_loadstep \
+		$(DATASHEET_RUNS).curve_loop/spec/curve_loop doc
+	$(PYTHON) doc/datasheet_table.py $(SIGNOFF_VALUES) doc/datasheet.md
 
 clean:
 	rm -rf build

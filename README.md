@@ -21,6 +21,8 @@ the amplifier's offset at power-up, with the amplifier itself as the comparator.
  sar_trim (1.8 V logic, outside the analog top): CLK, EN, CMP ─► TRIM[5:0], TRIMB[5:0], CAL, DONE
 ```
 
+The datasheet, with pins, operating conditions, the electrical table and curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Results
 
 The figures below come from `signoff run signoff/ldo.toml` on this tree, the run that .ci/run makes

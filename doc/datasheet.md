@@ -1,0 +1,281 @@
+# ilmfastrail datasheet
+
+ilmfastrail is a capless low-dropout regulator on SKY130's 5 V devices. It makes 3.30 V from a 4.5 to
+5.5 V input for a transmit-driver rail that keys on and off in bursts, with 400 to 800 uA of load and
+only 10 pF on the rail, from -40 to 125 C. A folded flipped-voltage-follower (FVF) stage with a fast
+local loop drives the pass device and holds the rail through load edges. A PMOS-input folded-cascode
+error amplifier sets the DC level through a slower global loop. At power-up a 6-bit SAR trims the
+amplifier's offset, with the amplifier itself as the comparator, so you get the rail within 25 mV of
+3.30 V on every die.
+
+```
+ VIN ─┬──────────────────────────────┬─────────────────────────────────────────┐
+      │ ea (drawn)                   │ fvf                                     │
+ VREF ┼─► INP ┐                      │      MPL (20 uA)        MP (pass, 100/0.5)│
+      │       ├ OTA ─ AOUT ─S3─ VSET ─► MC gate       X ─────────┤gate          │
+  FB ─┼─S1─► INN ┘ ▲    │      │  Cg │  MC: VOUT → F   ▲  MN cascode F → X     │
+ VREF ┼─S2─┘  trim DAC  │     Mpd    │  MB: F → VSS    Cf + RZ||CZ: VOUT → X    │
+      │ TRIM[5:0]─┘      │            │  MS senses MP: excess over 2 IBIAS lifts X, pulls VSET down
+      │                  ▼            │  MCL clamp: X held at VIN until IBIAS flows
+      │ lvlshift: AOUT ─► CMP (1.8 V)     CAL ─► CAL_HV, CALB_HV (0 / VIN)   VOUT ─┬─ 5 to 15 pF + load
+      │                                                         div: 7R over 4R, FB = VOUT / 2.75
+ sar_trim (1.8 V logic, outside the analog top): CLK, EN, CMP ─► TRIM[5:0], TRIMB[5:0], CAL, DONE
+```
+
+The IP comes in two parts. The analog top level, cells/ilmfastrail.spice, contains the error
+amplifier (ea, drawn), the pass stage (fvf), the feedback divider (div) and the level shifters
+(lvlshift). The trim logic, rtl/sar_trim.sv, is synthesised on the kit's hd cells and placed outside
+the analog top. You connect the two as the pin table shows.
+
+## Pins
+
+Analog top level (cells/ilmfastrail.spice):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VIN | supply | VIN | input, 4.5 to 5.5 V, also the pass device's source |
+| VSS | ground | both | ground of both domains and the substrate |
+| VOUT | output | VIN | regulated rail, 3.30 V |
+| VDD18 | supply | VDD18 | 1.8 V supply of the level shifters' logic side |
+| VREF | input | analog | 1.20 V reference for the amplifier and the trim's divider |
+| IBIAS | input | VIN | bias current, 5 uA into the pin, every bias in the IP is a copy of it |
+| CMP | output | VDD18 | comparator output in calibration, 1 when AOUT is above its trip |
+| CAL | input | VDD18 | 1 selects calibration, 0 selects run mode |
+| TRIM0 to TRIM5 | input | VDD18 | trim code, binary, TRIM5 is the most significant bit |
+| TRIMB0 to TRIMB5 | input | VDD18 | complement of TRIM0 to TRIM5 |
+
+With CAL high, both amplifier inputs sit on VREF, AOUT is disconnected from VSET, and VSET is held
+at VSS, so the rail parks near 1.3 V. With CAL low, FB drives the amplifier and AOUT drives VSET.
+
+Trim logic (rtl/sar_trim.sv, 1.8 V, kit hd cells):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| clk | input | VDD18 | 100 kHz clock, every register on its rising edge |
+| en | input | VDD18 | calibration enable, sampled on clk and filtered over two samples |
+| cmp | input | VDD18 | from CMP |
+| trim[5:0] | output | VDD18 | to TRIM5 to TRIM0 |
+| trim_n[5:0] | output | VDD18 | to TRIMB5 to TRIMB0 |
+| cal | output | VDD18 | to CAL, high in reset and during the search |
+| done | output | VDD18 | high once the code is found, the rail then rises to 3.30 V |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| VIN | 4.5 to 5.5 V, ripple and transients included (gate oxide, see below) |
+| VDD18 | 1.62 to 1.98 V |
+| VREF | 1.20 V, through up to 1 kOhm (the trim's divider draws 0.43 uA) |
+| IBIAS | 5 uA into the pin, 4 to 6 uA over the corners |
+| clk | 100 kHz |
+| load | 0 to 800 uA, edges of 100 ns or slower |
+| rail capacitance | 5 to 15 pF |
+| constant-current load present at power-up | under 1.3 mA |
+| temperature | -40 to 125 C |
+
+### Power-up and calibration
+
+Bring up VIN, VDD18, VREF, IBIAS and clk first, and hold en low. The logic has no reset pin and its
+registers have no initial values, so its state becomes known only through en samples. Raise en only
+after all five inputs are valid and en has been low for at least three rising clk edges.
+
+Calibration then takes 8 rising clk edges (78 us at 100 kHz), so its time follows the clock. The
+logic decides bit 5 at the third edge after en rises and bits 4 to 0 at the following five, and
+done rises at the eighth. Throughout the search the rail parks at about 1.3 V (1.13 to 1.36 V over
+the corners) with the load attached. Within 2 us after done the rail rises to 3.30 V (the start-up
+time and peak are in the table). The code holds until en is seen low at two samples.
+
+To recalibrate, hold en low for two clock samples and raise it again. The rail parks near 1.3 V for
+about 80 us with the load attached, then returns to 3.30 V, so your load must tolerate that dip.
+
+### Limits on use
+
+- Keep a constant-current load present at power-up under 1.3 mA. The current limit folds back while
+  VOUT is under about 1 V, and its lowest folded value, at ss_cold with mismatch, is 1.3 mA. A
+  resistive load is harmless, because its current falls with VOUT.
+- The current limit holds the output within 25 mV up to 1.5 mA (ss_cold) to 2.6 mA (ff_cold). With
+  VOUT shorted, the VIN current is 1.7 to 2.9 mA, and the rail recovers without overshoot when the
+  short is released (doc/overload.md).
+- Keep VIN, ripple and transients included, at or below 5.5 V. Several 5 V devices hold their gate
+  oxide at the full input, because the switch drives swing from 0 to VIN (doc/design-notes.md,
+  device stress). The ripple bench's 0.2 V on a 5.5 V input (5.7 V peaks) is a test condition only.
+- Until a power-good block (VIN under-voltage lockout, VDD18 power-on reset, soft start) is added,
+  en high before the supplies are valid can latch a wrong code. Logic that wakes with done high keeps
+  its woken code until en is seen low: code 111111 gives 3.345 V and 000000 gives 3.253 V.
+
+## Electrical characteristics
+
+Every analog figure below is from a transistor-level simulation with the kit's models at the corners tt
+(5.0 V, 27 C), ss_hot (4.5 V, 125 C, high R and C), ss_cold (4.5 V, -40 C, high R and C) and ff_cold
+(5.5 V, -40 C, low R and C). The mismatch rows run 8 fixed-seed dies, and die k is the same die at
+every corner. The table is typed by doc/datasheet_table.py from the sign-off run's values.csv, so
+rerun `make datasheet` after each sign-off run.
+
+<!-- electrical table: generated by doc/datasheet_table.py from build/signoff/ldo/spec/values.csv; rerun it after a sign-off run -->
+
+Run: `signoff run signoff/ldo.toml`, read from build/signoff/ldo/spec/values.csv. Typical is tt; min and max are taken over the corners (tt, ss_hot, ss_cold, ff_cold) and, where the conditions say so, the mismatch dies, loads and rail capacitances, with where each fell in parentheses.
+
+Netlist: "ea extracted" means the extracted layout of ea (capacitance only) with fvf, div, lvlshift as schematics, whatever the run's own netlist column prints. "schematic" rows simulate schematics alone, and "logic" rows come from the logic's own bench or flow.
+
+**Regulation**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| output voltage, nominal devices | 800 uA, after calibration | 3.298 (ff_cold) | 3.2982 | 3.2983 (ss_hot) | V | 3.275 to 3.325 | whole | ea extracted |
+| output voltage after calibration | 400 uA, 8 dies | 3.2939 (ss_cold, die 5) | 3.2942 to 3.2997 | 3.2999 (ss_cold, die 3) | V | 3.275 to 3.325 | whole | ea extracted |
+| output voltage after calibration | 800 uA, 8 dies | 3.2939 (ss_cold, die 5) | 3.2942 to 3.2997 | 3.2999 (ss_cold, die 3) | V | 3.275 to 3.325 | whole | ea extracted |
+| output error before trim | code 100000, 800 uA, 8 dies | -12.981 (ff_cold, die 8) | -12.529 to 2.0961 | 2.2475 (ss_cold, die 3) | mV | printed (-25 to 25) | untrimmed | ea extracted |
+| line regulation | VIN 4.5 to 5.5 V, 800 uA | 0.091329 (ff_cold) | 0.096419 | 0.13142 (ss_hot) | mV | <= 15 | line | ea extracted |
+| supply rejection | 0.2 V peak at 100 kHz on VIN, 800 uA | 56.545 (ss_hot) | 64.313 | 71.587 (ff_cold) | dB | >= 24, stretch >= 32 | ripple | ea extracted |
+| quiescent current | VIN current less the load, IBIAS included | - | 106.59 | - | uA | <= 130 | whole | ea extracted |
+
+**Load transient**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| undershoot | 400 -> 800 uA in 100 ns, 10 pF | 6.6061 (ff_cold) | 11.147 | 20.389 (ss_hot) | mV | <= 80, stretch <= 20 | loadstep | ea extracted |
+| overshoot | 800 -> 400 uA in 100 ns, 10 pF | 5.853 (ff_cold) | 10.095 | 19.799 (ss_hot) | mV | <= 80, stretch <= 20 | loadstep | ea extracted |
+| undershoot | as above, 5 and 15 pF | 6.5289 (ff_cold, 5 pF) | 11.241 to 11.266 | 20.503 (ss_hot, 15 pF) | mV | <= 80 | loadstep | ea extracted |
+| overshoot | as above, 5 and 15 pF | 5.7766 (ff_cold, 5 pF) | 10.128 to 10.29 | 19.814 (ss_hot, 15 pF) | mV | <= 80 | loadstep | ea extracted |
+| settling, 1 us after the edge | 400 -> 800 uA, 10 pF | 0.00037724 (ff_cold) | 0.014943 | 0.19583 (ss_hot) | mV | <= 5 | loadstep | ea extracted |
+| settling, 1 us after the edge | 800 -> 400 uA, 10 pF | 0.00039543 (ff_cold) | 0.014724 | 0.18348 (ss_hot) | mV | <= 5 | loadstep | ea extracted |
+| settling, 1 us after the edge | 400 -> 800 uA, 5 and 15 pF | 0.00040886 (ff_cold, 15 pF) | 0.014969 to 0.015084 | 0.19594 (ss_hot, 15 pF) | mV | <= 5 | loadstep | ea extracted |
+| settling, 1 us after the edge | 800 -> 400 uA, 5 and 15 pF | 0.00041606 (ff_cold, 15 pF) | 0.014544 to 0.014746 | 0.18367 (ss_hot, 5 pF) | mV | <= 5 | loadstep | ea extracted |
+| ringing, last 5 us at 100 uA | 0 -> 100 uA, 5 and 15 pF | 2.6466e-08 (ss_cold, 5 pF) | 9.1203e-08 to 1.0243e-07 | 1.4898e-07 (ss_hot, 15 pF) | mV | <= 1 | loadstep | ea extracted |
+| ringing, last 5 us at no load | 100 uA -> 0, 5 and 15 pF | 2.1064e-08 (tt, 15 pF) | 2.1064e-08 to 3.2382e-08 | 1.2897e-07 (ss_hot, 15 pF) | mV | <= 1 | loadstep | ea extracted |
+
+**Stability**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| phase margin, global loop | 400 and 800 uA, 10 pF | 81.894 (ff_cold, 800 uA) | 82.461 to 82.49 | 83.243 (ss_cold, 400 uA) | deg | >= 45 | loop | ea extracted |
+| phase margin, local loop | 400 and 800 uA, 10 pF | 53.275 (ff_cold, 800 uA) | 55.145 to 55.995 | 58.294 (ss_hot, 400 uA) | deg | >= 45 | loop | ea extracted |
+| phase margin, global loop | 0 to 800 uA, 5 to 15 pF | 81.768 (ff_cold, 15 pF, 0 uA) | 82.373 to 82.518 | 83.277 (ss_cold, 5 pF, 100 uA) | deg | >= 45 | loop | ea extracted |
+| phase margin, local loop | 0 to 800 uA, 5 to 15 pF | 51.722 (ff_cold, 15 pF, 0 uA) | 52.365 to 61.383 | 63.244 (ss_hot, 5 pF, 0 uA) | deg | >= 45 | loop | ea extracted |
+
+**Start-up and calibration**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| calibration time | EN to DONE, 100 kHz, 8 dies | 78.001 (ff_cold, die 2) | 78.001 to 78.002 | 78.002 (ss_cold, die 1) | us | <= 100 | whole | ea extracted |
+| start-up time | DONE to VOUT within 25 mV | 0.7858 (ff_cold) | 1.1399 | 1.7263 (ss_hot) | us | <= 20 | whole | ea extracted |
+| start-up peak | DONE to the first load edge | 3.298 (ff_cold) | 3.2982 | 3.2983 (ss_hot) | V | <= 3.6 | whole | ea extracted |
+| peak output over power sequences | 15 sequences, from all nodes discharged | - | 3.345 | 3.345 (tt, case 6) | V | <= 3.6 | seq | ea extracted |
+
+**Overload**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| VIN current in a short | 10 Ohm to VSS, from 2 us after it closes | 1.68 (ss_hot) | 2.2197 | 2.8991 (ff_cold) | mA | <= 5 | short | ea extracted |
+| peak output after the short | 15 us after release | 3.2994 (ff_cold) | 3.2996 | 3.2997 (ss_hot) | V | <= 3.6 | short | ea extracted |
+| output voltage at 1.2 mA | code 100000 | 3.2994 (ff_cold) | 3.2996 | 3.2997 (ss_hot) | V | 3.275 to 3.325 | short | ea extracted |
+
+**Error amplifier**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| open-loop gain | run mode, VSET at 2.1 V | 84.689 (ss_hot) | 88.354 | 89.246 (ff_cold) | dB | >= 70 | ea | ea extracted |
+| gain sign, dVSET/dFB | run mode | -1 (tt) | -1 | -1 (tt) | 1 | -1.5 to -0.5 | ea | ea extracted |
+| global crossover estimate | gm_in into Cg, over 2.75 | 0.61238 (ss_hot) | 0.94868 | 1.4148 (ff_cold) | MHz | >= 0.5 | ea | ea extracted |
+| trim step | one code, input-referred | 0.52175 (ss_hot) | 0.53143 | 0.53143 (tt) | mV | 0.3 to 0.6 | ea | ea extracted |
+| trim range, code 111111 | input-referred | 16.441 (ss_hot) | 16.746 | 16.746 (tt) | mV | 15 to 30 | ea | ea extracted |
+| trim range, code 000000 | input-referred | -16.734 (tt) | -16.734 | -16.429 (ss_hot) | mV | -30 to -15 | ea | ea extracted |
+| trim margin | 8 dies | 9.73 (ss_cold, die 4) | 10.46 to 18.39 | 18.39 (tt, die 5) | mV | >= 0 | ea | ea extracted |
+| VIN current | IBIAS excluded | - | 27.98 | - | uA | <= 32 | ea | ea extracted |
+| AOUT time constant in calibration | at the comparator's trip | 9.3799 (ff_cold) | 11.072 | 11.072 (tt) | us | <= 13 | ea | ea extracted |
+
+**Level shifters**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| VIN current in run mode | CAL low, AOUT at 2.1 V | 0.09891 (ss_hot) | 0.17853 | 0.3545 (ff_cold) | uA | <= 1 | lvlshift | schematic |
+| AOUT to CMP delay | worst edge, hd buffer load | 0.50097 (ff_cold) | 0.67653 | 1.0679 (ss_hot) | ns | <= 100 | lvlshift | schematic |
+| CAL to CAL_HV, CALB_HV delay | worst of four, 50 fF | 4.2866 (ff_cold) | 6.3041 | 8.7505 (ss_hot) | ns | <= 100 | lvlshift | schematic |
+| CAL_HV, VDD18 absent | VIN ramped up | 4.4998 (ss_hot) | 4.9999 | 5.4999 (ff_cold) | V | >= 4 | lvlshift | schematic |
+| CALB_HV, VDD18 absent | VIN ramped up | 7.0544e-09 (ss_cold) | 9.0298e-09 | 2.0419e-08 (ss_hot) | V | <= 0.5 | lvlshift | schematic |
+| CAL_HV, VDD18 lost | in run mode | 4.4997 (ss_hot) | 4.9999 | 5.4999 (ff_cold) | V | >= 4 | lvlshift | schematic |
+| CALB_HV, VDD18 lost | in run mode | 7.8231e-09 (ff_cold) | 1.3844e-08 | 1.2955e-07 (ss_hot) | V | <= 0.5 | lvlshift | schematic |
+
+**Logic**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| bench failures | Icarus, behavioural amplifier | - | 0 | - | count | <= 0 | sar | logic |
+| outputs unknown after reset | Icarus | - | 0 | - | count | <= 0 | sar | logic |
+| code error under co-simulation | d_cosim with the kit's hd buffers | 0 (tt) | 0 | 0 (tt) | count | 0 to 0 | sarcosim | logic |
+| DONE edge after EN | d_cosim, rising CLK edges | 8 (tt) | 8 | 8 (tt) | edges | 8 to 8 | sarcosim | logic |
+| setup slack | ss and ff Liberty, 5% derate | - | 5.6792 | - | ns | >= 0 | flow | logic |
+| hold slack | ss and ff Liberty, 5% derate | - | 0.2524 | - | ns | >= 0 | flow | logic |
+| route violations | detailed routing | - | 0 | - | count | <= 0 | flow | logic |
+
+**Model**
+
+| parameter | conditions | min | typ | max | unit | limit | bench | netlist |
+|---|---|---|---|---|---|---|---|---|
+| model agreement | load-step deviation, worse edge | not run | not run | not run | % | <= 20 | model | model against transistors |
+
+<!-- end of generated electrical table -->
+
+## Curves
+
+The curves are drawn by doc/datasheet_curves.py from the record-only benches benches/curve_loadstep.sp
+and benches/curve_loop.sp, which `make datasheet` runs through build/datasheet.toml (signoff/ldo.toml
+with benches/datasheet_benches.toml appended). Every curve is a transistor-level run with the
+extracted ea (capacitance only) and the schematics of fvf, div and lvlshift, nominal devices.
+
+### Load step
+
+`signoff sim build/datasheet.toml curve_loadstep --corner ss_hot --samples 0`, 400 to 800 uA and
+back with 100 ns edges on 10 pF, at ss_hot, the worst corner for deviation in the sign-off run.
+
+![load step at ss_hot](datasheet_loadstep.png)
+
+The rail dips 20.4 mV at 5.054 us, halfway up the rising edge, rebounds 5.6 mV above its final
+level at 5.20 us, and stays within 1 mV of it from 5.64 us and within 0.1 mV from 6.14 us. On the
+falling edge the rail peaks 19.8 mV high at the end of the edge (15.10 us), dips 5.3 mV under its
+final level at 15.21 us, and stays within 1 mV from 15.61 us. Both loads settle to 3.2997 V, so the
+load regulation is under 0.01 mV. These match the sign-off run's loadstep figures at ss_hot (20.39
+and 19.80 mV).
+
+### Loop gain
+
+`signoff sim build/datasheet.toml curve_loop --corner tt,ss_hot --samples 0 --at iload=0,4e-4,8e-4`,
+10 pF. Each loop is broken at its own probe by double injection, as in the loop bench (the global
+loop at the amplifier's FB input, the local loop at the pass device's gate), with the other loop
+closed. Solid lines are tt and dashed lines ss_hot.
+
+![loop gain and phase of both loops](datasheet_loop.png)
+
+| loop | corner | gain at 10 Hz, 0 / 400 / 800 uA | crossover, 0 / 400 / 800 uA | phase margin |
+|---|---|---|---|---|
+| global | tt | 79.4 / 79.4 / 79.4 dB | 0.94 / 0.94 / 0.94 MHz | 82.4 to 82.5 deg |
+| global | ss_hot | 75.8 / 75.8 / 75.6 dB | 0.61 / 0.61 / 0.61 MHz | 82.9 to 83.0 deg |
+| local | tt | 54.3 / 70.2 / 73.5 dB | 18 / 62 / 73 MHz | 55.1 to 57.7 deg |
+| local | ss_hot | 53.4 / 69.5 / 71.0 dB | 12 / 48 / 56 MHz | 58.0 to 58.3 deg |
+
+The global loop is a single dominant pole at the amplifier's output, and its crossover and margin
+do not move with the load. The local loop's gain and crossover rise with the load, because the pass
+device's transconductance does. Note that at no load the local phase comes within 1 deg of -180 deg
+near 1.2 MHz (tt) with 43 dB of gain left, so the loop is conditionally stable there. The sign-off
+run's light-load ringing rows (0 <-> 100 uA at 5 and 15 pF) check this in closed loop.
+
+### Supply rejection against frequency
+
+This figure is made by `make psrr` (the model's rejection sweep from 1 Hz to 10 MHz, with the
+transistor points of the ripple bench) and is added here when that record has run.
+
+### Output noise density
+
+This figure is made by `make noise` and is added here when that record has run.
+
+### Calibration residual
+
+This histogram is made by `make residual` (the model's calibration residual over many mismatch
+draws) and is added here when that record has run.
+
+### Layout of the error amplifier
+
+ea is drawn by layout/ea.py and is 207 x 136 um. Its extracted netlist (capacitance only) stands in
+every transistor-level figure above.
+
+![ea layout](ea_layout.png)
