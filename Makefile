@@ -8,6 +8,7 @@
 #               results recorded by hand in doc/crossings.md. It exits non-zero as things stand:
 #               --corner also holds the rows stated at tt alone to the crossings, and ea_current
 #               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see doc/crossings.md.
+#   make psrr, make residual  model records (outside CI): doc/psrr.md, doc/residual.md
 #   make datasheet  the datasheet's curves (extracted ea) and its table, typed from the last sign-off run
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
@@ -18,7 +19,7 @@ VVP := build/rtl/sar_trim_cosim.vvp
 RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
-.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean
+.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean psrr residual
 
 all: doc/whole_tt.png
 
@@ -75,3 +76,26 @@ datasheet: gds
 
 clean:
 	rm -rf build
+
+# model records (outside CI): make psrr, make residual
+RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold
+RECORDS := build/signoff/records.sim
+
+build/records.toml: signoff/ldo.toml benches/records_benches.toml
+	mkdir -p build
+	cat signoff/ldo.toml benches/records_benches.toml > $@
+
+psrr: $(VVP) gds build/records.toml
+	signoff sim build/records.toml psrr_sweep --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) \
+		> build/psrr.log; status=$$?; cat build/psrr.log; \
+	$(PYTHON) benches/plot_records.py psrr $(RECORDS).psrr_sweep/spec \
+		"signoff sim build/records.toml psrr_sweep --corner $(RECORD_CORNERS) --samples 0"; exit $$status
+
+residual: $(VVP) gds build/records.toml
+	signoff sim build/records.toml die_spread --corner tt --samples 16 -j $(JOBS) > build/spread.log
+	$(PYTHON) benches/plot_records.py spread $(RECORDS).die_spread/spec x
+	signoff sim build/records.toml residual --corner tt --samples 0 -j 1 > build/residual.log; \
+		status=$$?; cat build/residual.log; \
+	$(PYTHON) benches/plot_records.py residual $(RECORDS).residual/spec \
+		"make residual: signoff sim build/records.toml die_spread --corner tt --samples 16, then residual --corner tt" \
+		$(RECORDS).die_spread/spec; exit $$status

@@ -447,10 +447,9 @@ def compile_model(corner):
     return osdi
 
 
-def main():
-    corner = Corner(os.environ)
+def extract(corner):
+    """Compile the model and take its parameters from the block runs at this corner."""
     osdi = compile_model(corner)
-
     fvf_text, fvf_names = fvf_deck(corner)
     fvf = run_deck(corner, "extract_fvf", fvf_text, fvf_names)
     ea_text, ea_names = ea_deck(corner, fvf["vset0"])
@@ -464,6 +463,12 @@ def main():
     params.update(div_parameters(div, ea["c_in_fb"]))
     (corner.dir / "parameters.txt").write_text(
         "".join(f"{k} {v:.9g}\n" for k, v in params.items()) + f"vos {vos:.9g}\n")
+    return osdi, params, vos, fvf
+
+
+def main():
+    corner = Corner(os.environ)
+    osdi, params, vos, fvf = extract(corner)
 
     run_deck(corner, "step_transistors", transistor_step_deck(corner), [])
     run_deck(corner, "step_model", model_step_deck(corner, osdi, params, vos), [])
