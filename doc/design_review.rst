@@ -25,7 +25,7 @@ Review of the plan
      - high
      - T(s) from the node equations at X and VOUT, Cf = 2.25 pF, MP sized for Vov about 0.3 V,
        I_MC = 30 uA (cells/fvf.spice).
-     - loop bench at every load and corner (pm_local); loadstep at ss_hot; fault cf_undersized.
+     - loop bench at every load and corner (pm_local), loadstep at ss_hot, fault cf_undersized.
    * - DR2
      - Trim step followed 1/(gm/ID), so range and step could not both hold (ss_cold range 13.6 mV,
        ss_hot step 0.68 mV), and a code found cold over-corrects hot.
@@ -38,30 +38,30 @@ Review of the plan
      - Start-up figures counted the bench's own load edges (t_start 30 to 85 us).
      - medium
      - Window [DONE, first load edge), final value the mean of its last 5 us (benches/startup.py).
-     - tests/test_startup.py; rows startup_time and startup_peak.
+     - tests/test_startup.py, rows startup_time and startup_peak.
    * - DR4
      - The whole bench alone would break the 30 minute CI aim.
      - medium
      - 165 us run, tmax 50 ns, kit cells only where logic meets analog.
      - CI wall time in the README.
    * - DR5
-     - Rejection and settling leaned on a global gain that ss_hot lacks; MC's well unstated; FB
-       pole against ff_cold's crossover.
+     - Rejection and settling leaned on a global gain that ss_hot lacks, MC's well was unstated, and
+       the FB pole sat against ff_cold's crossover.
      - high
      - Cg sized for 0.65 MHz at ss_hot, MC's n-well on VOUT, 0.2 pF MIM across the divider's top.
-     - ripple at ss_hot (psrr); loop at ff_cold (pm_global).
+     - ripple at ss_hot (psrr), loop at ff_cold (pm_global).
    * - DR6
      - With VIN before VDD18 or IBIAS nothing held the rail parked (about 4.5 V).
      - high
      - Up-shifter resolves to cal without VDD18, Mpd gated from CAL_HV, clamp on X until IBIAS
        flows.
-     - seq bench (seq_peak); lvlshift_default_* and lvlshift_lost_* rows.
+     - seq bench (seq_peak), lvlshift_default_* and lvlshift_lost_* rows.
    * - DR7
      - EN high before the supplies are valid can latch a wrong code (about 50 mV at VOUT).
      - medium
      - Operating condition in the README. The VIN lockout and VDD18 reset belong to the power-good
        block.
-     - seq cases with EN high; en_after_reset_edges. The power-good block is pending.
+     - seq cases with EN high, en_after_reset_edges. The power-good block is pending.
    * - DR8
      - EN was an asynchronous reset, so one runt parks the rail for about 90 us.
      - high
@@ -71,9 +71,9 @@ Review of the plan
      - Comparator trip and settling errors were optimistic.
      - medium
      - CMP sampled at the deciding edge, gain >= 70 dB at every corner, AOUT's capacitance bounded.
-     - ea_gain (ea.toml and ldo.toml); ea_aout_tau; trimmed_400 and trimmed_800 over 8 samples.
+     - ea_gain (ea.toml and ldo.toml), ea_aout_tau, trimmed_400 and trimmed_800 over 8 samples.
    * - P1
-     - The logic could start with EN already high: no reset pin and no initial values, so the code,
+     - The logic could start with EN already high. With no reset pin and no initial values the code,
        CAL and DONE stay unknown and silicon could wake as done with any code.
      - high
      - EN low for at least three rising CLK edges after the supplies are valid (operating
@@ -98,22 +98,22 @@ Review of the first whole regulator
      - fix
      - covered by
    * - R1
-     - No current limit, and the amplifier winds up: a 10 Ohm short at tt draws 38 mA from VIN,
+     - No current limit, and the amplifier winds up. A 10 Ohm short at tt draws 38 mA from VIN,
        VSET reaches 5.46 V and VOUT peaks at 5.48 V on release.
      - high
      - Current limit with foldback on MP and a pull-down on VSET driven by the limit's excess
        (doc/overload.md).
-     - short bench at every corner: short_current, short_release_peak, limit_clear.
+     - short bench at every corner (short_current, short_release_peak, limit_clear).
    * - R2
      - Local loop under 45 deg at light load (39 deg at no load, 41 to 44 deg at 10 uA).
      - high
      - RZ (4.5 kOhm) bypassed by CZ (0.4 pF) in series with Cf.
-     - loop bench at 0, 10 uA, 100 uA, 400 uA and 800 uA: pm_global_rail, pm_local_rail.
+     - loop bench at 0, 10 uA, 100 uA, 400 uA and 800 uA (pm_global_rail, pm_local_rail).
    * - R3
-     - Rail capacitance unstated; 100 pF gives pm_local of 21 to 34 deg and a 100 uA step rings.
+     - Rail capacitance unstated, and 100 pF gives pm_local of 21 to 34 deg and a 100 uA step rings.
      - medium
-     - Stated range 5 to 15 pF (README); benches take cl as a parameter.
-     - pm_*_rail at 5, 10 and 15 pF; deviation_*_rail and settle_*_rail at 5 and 15 pF.
+     - Stated range 5 to 15 pF (README), benches take cl as a parameter.
+     - pm_*_rail at 5, 10 and 15 pF, deviation_*_rail and settle_*_rail at 5 and 15 pF.
    * - R4
      - A 0 V source and a shorted port pair in ea, and no dummies at the VREF divider's ends, so LVS
        of the drawn cell fails.
@@ -122,7 +122,7 @@ Review of the first whole regulator
        divider, loop probes only in fvf and the top.
      - LVS of the drawn ea (signoff/ea.toml).
    * - R5
-     - Benches power the logic up in a state silicon can't take; silicon may wake with DONE = 1 and
+     - Benches power the logic up in a state silicon can't take, and silicon may wake with DONE = 1 and
        code 111111 or 000000.
      - medium
      - Bench-only preload through the co-simulation wrapper's wake pins (rtl/sar_trim.sv keeps no
@@ -132,7 +132,7 @@ Review of the first whole regulator
      - Several 5 V devices hold their gate oxide at the full input, 5.7 V at the ripple bench's
        peaks.
      - medium
-     - No cheap fix (full 0/VIN gate drive). Stated as an operating condition in the README; the
+     - No cheap fix (full 0/VIN gate drive). Stated as an operating condition in the README, and the
        list stands in doc/design-notes.md.
      - benches/stress.py over whole, ripple, seq, loadstep and line at ff_cold.
    * - R7
@@ -144,7 +144,7 @@ Review of the first whole regulator
      - AOUT settles in about one clock period in cal, so a decision could depend on the previous
        trial.
      - medium
-     - Bound tau <= T / ln(1 + 4 dV / V_step) (doc/design-notes.md); AOUT kept short in the layout.
+     - Bound tau <= T / ln(1 + 4 dV / V_step) (doc/design-notes.md), AOUT kept short in the layout.
      - ea_aout_tau on the extracted ea at every corner.
    * - R9
      - Re-arm parks the rail for about 80 us with the load attached, and calibration time follows
@@ -175,27 +175,27 @@ simulation on its prototype, before it was built.
        a wrapped margin alone can't show an encirclement. The closed loop was stable (a 20 uA pulse
        at 12.5 and 15 pF left 1.3e-11 V after 2 us).
      - low
-     - Reason corrected in benches/loop.sp and doc/overload.md; a closed-loop check added.
-     - loadstep 0 <-> 100 uA at 5 and 15 pF, every corner: light_step_ring_hi, light_step_ring_lo.
+     - Reason corrected in benches/loop.sp and doc/overload.md, and a closed-loop check added.
+     - loadstep 0 <-> 100 uA at 5 and 15 pF, every corner (light_step_ring_hi, light_step_ring_lo).
    * - C2
      - The power-up load bound named the wrong corner. A 1.6 mA constant-current load from power-up
-       held the rail at 0.20 V at ss_cold and started in 1.64 us at ss_hot; with mismatch the
+       held the rail at 0.20 V at ss_cold and started in 1.64 us at ss_hot. With mismatch the
        ss_cold folded limit is about 1.3 mA (worst of 8 samples 1.39 mA).
      - low
      - doc/overload.md and the README state the bound at ss_cold, 1.3 mA, above the 800 uA load.
-     - short bench over 8 samples (exploration); README operating conditions.
+     - short bench over 8 samples (exploration), README operating conditions.
    * - C3
-     - Note, not a fault: releasing a 2.3 mA overload in 10 ns at ff_cold overshoots to 3.473 V (under
+     - Note, not a fault. Releasing a 2.3 mA overload in 10 ns at ff_cold overshoots to 3.473 V (under
        3.6 V), far outside the 100 ns load edges.
      - note
      - None.
      - short_release_peak (10 Ohm short released at every corner).
 
-Cases worked that held: the 10 Ohm short at the four corners and the five crossings (1.68 to 2.90 mA,
-peak after release 3.2998 V at most), soft overloads of 3 Ohm to 2.2 kOhm (largest VIN current
-3.91 mA at 400 Ohm, ff_cold, no oscillation of the limit), the limit's knee (regulating at 1.5 mA in
-the worst ss_cold sample), the parked rail and start-up into 400 uA, 800 uA and 1.2 mA (VSET at
-0.69 uV at most while parked, 3.275 V reached 0.74 to 1.64 us after CAL falls), and the 60 points of
-the rail-range margin rows. Not worked in that review: the load step at the range ends, the whole
-and seq benches, rejection, line, mismatch of the margins and the extracted ea. These are covered by
-the sign-off run.
+Cases worked that held were the 10 Ohm short at the four corners and the five crossings (1.68 to
+2.90 mA, peak after release 3.2998 V at most), soft overloads of 3 Ohm to 2.2 kOhm (largest VIN
+current 3.91 mA at 400 Ohm, ff_cold, no oscillation of the limit), the limit's knee (regulating at
+1.5 mA in the worst ss_cold sample), the parked rail and start-up into 400 uA, 800 uA and 1.2 mA
+(VSET at 0.69 uV at most while parked, 3.275 V reached 0.74 to 1.64 us after CAL falls), and the 60
+points of the rail-range margin rows. That review did not work the load step at the range ends, the
+whole and seq benches, rejection, line, mismatch of the margins and the extracted ea. These are
+covered by the sign-off run.

@@ -1,10 +1,13 @@
 # Crossings of the specification's ranges (outside CI)
 
-`make crossings` runs `signoff sim` on build/crossings.toml, a copy of signoff/ldo.toml with the five
-corners of benches/crossing_corners.toml appended. It runs the short benches (loadstep, loop, ripple,
-line, untrimmed, ea, lvlshift, seq, short) and the whole bench with its logic, on nominal devices (no
-mismatch samples), with the error amplifier extracted from its layout and the other blocks as
-schematics.
+The four sign-off corners pair process, supply, temperature and passives in fixed ways. The five
+crossings below combine the ends of those ranges differently, and the regulator must work at each.
+
+You run them with `make crossings`, outside CI. The target runs `signoff sim` on
+build/crossings.toml, a copy of signoff/ldo.toml with the corners of benches/crossing_corners.toml
+appended, over the short benches (loadstep, loop, ripple, line, untrimmed, ea, lvlshift, seq, short)
+and the whole bench with its logic. Devices are nominal (no mismatch samples), the error amplifier is
+extracted from its layout and the other blocks are schematics.
 
 | corner | process | VIN | temperature | passives | logic supply, bias |
 |---|---|---|---|---|---|

@@ -1,11 +1,12 @@
 # Overload, light load and rail capacitance
 
-The pass stage (cells/fvf.spice) gets three additions, and the error amplifier is left as it is:
+The pass stage (cells/fvf.spice) has three parts for overload and light load, and the error
+amplifier has none:
 
-- a current limit that senses MP's current and, above a threshold, lifts MP's gate X;
-- an anti-windup pull-down that holds VSET near VSS while the limit acts;
+- a current limit that senses MP's current and, above a threshold, lifts MP's gate X
+- an anti-windup pull-down that holds VSET near VSS while the limit acts
 - a resistor RZ, bypassed by a small capacitor CZ, in series with Cf, which keeps the local loop's
-  phase margin at no load and over a range of rail capacitance.
+  phase margin at no load and over a range of rail capacitance
 
 MN's gate bias is also lowered, so that node F stays under VOUT + 0.5 V in a short. No port changes,
 and the top level (cells/ilmfastrail.spice) is untouched.
@@ -59,7 +60,7 @@ knee's margin over 1.2 mA and the fast corner (6 uA) sets the short current.
 | ss_cold | 1.51 mA | 3.2997 V | 1.69 mA |
 | ff_cold | 2.59 mA | 3.2994 V | 2.90 mA |
 
-Between the knee and a short, the VIN current is largest near VOUT = 1.2 V: 3.92 mA at ff_cold through
+Between the knee and a short, the VIN current is largest near VOUT = 1.2 V, 3.92 mA at ff_cold through
 400 Ohm (exploration run of the short bench with other resistances). Over 8 mismatch samples
 (exploration row with samples on the short bench) the short current spans 1.91 to 2.32 mA at tt and
 2.49 to 3.03 mA at ff_cold, and 1.45 to 1.75 mA at ss_hot.
@@ -82,7 +83,7 @@ bench's VIN current stays within 1 uA while the limit holds.
   of a short found a state with VSET at the input, the cascode off and no sense current, so nothing
   ever pulled VSET down.
 - An NMOS diode from VSET to VOUT as the bound. With its body on VSS its threshold at VOUT = 3 V is
-  about 1.7 V: at a 2.3 mA overload VSET reached 4.76 V with VOUT at 3.07 V (exploration DC sweep, tt),
+  about 1.7 V, so at a 2.3 mA overload VSET reached 4.76 V with VOUT at 3.07 V (exploration DC sweep, tt),
   so the rail would jump toward VIN when the overload ends.
 
 ## Anti-windup on VSET
@@ -105,7 +106,7 @@ With the loop broken at MP's gate, the local loop above its low-frequency poles 
 
 so it crosses over near gm_MP / CL, and its phase margin is roughly atan(f_c / f_z) with the zero at
 f_z = gm_MC / (2 pi Cf), about 17 MHz at tt. At no load MP carries only MC's and the divider's 40 uA,
-gm_MP is 0.62 mS, and f_c (13 MHz at 10 pF) falls under the zero: 39 deg. A larger rail capacitance
+gm_MP is 0.62 mS, and f_c (13 MHz at 10 pF) falls under the zero, which leaves 39 deg. A larger rail capacitance
 lowers f_c further (31 deg at 15 pF, tt).
 
 RZ (res_high_po, w/l 1/12.7, 4.5 kOhm) in series with Cf changes the loop to
@@ -116,7 +117,7 @@ With gm_MC = 0.24 mS, 1 + gm_MC RZ is about 2, so the zero halves and the crosso
 price is a pole at 1 / (2 pi RZ C_X), which would cut into the margin where the crossover is
 highest (800 uA, 5 pF). CZ (MIM 14 x 14 um, 0.4 pF) bypasses RZ above 1 / (2 pi RZ CZ) = 88 MHz. In
 exploration sweeps with an ideal resistor, RZ = 3 kOhm left 45.0 deg at ss_hot, 15 pF, no load, and
-RZ = 4 kOhm without CZ left 44.1 deg at ff_cold, 5 pF, 800 uA. Cf stays at 33.5 x 33.5 um: a larger
+RZ = 4 kOhm without CZ left 44.1 deg at ff_cold, 5 pF, 800 uA. Cf stays at 33.5 x 33.5 um, because a larger
 Cf also lifts the light-load margin but raised the ss_hot overshoot above its earlier 20.5 mV.
 
 The stated rail capacitance is **5 to 15 pF**. Over it, at loads of 0, 10 uA, 100 uA, 400 uA and
@@ -176,7 +177,8 @@ above the folded limit holds the rail down at power-up. The lowest folded limit 
 1.3 mA with mismatch (the short current of the worst of 8 samples, 1.39 mA). At ss_cold a 1.6 mA
 constant-current load from power-up held the rail at 0.20 V, while at ss_hot it started in 1.64 us
 (a start-up bench not kept in the tree). Any constant-current load present at power-up must stay
-under 1.3 mA, which the 800 uA maximum load meets.
+under 1.3 mA, which the 800 uA maximum load meets. If you connect a
+constant-current load at power-up, keep it under that bound.
 
 ### A short at each corner (signoff sim short)
 
@@ -215,7 +217,7 @@ wraps the phase at crossover into (-360, 0] deg before it forms the margin. Abov
 load the local return ratio at XG turns over, and its phase rises through +180 deg near 3 MHz with
 26 dB of gain left (ff_cold, 15 pF), so the local loop is conditionally stable there and the raw
 phase at crossover reads +231 deg. The wrapped margin is right at crossover, but it can't show an
-encirclement. The closed loop is therefore checked as well: the loadstep bench steps 0 to 100 uA on
+encirclement. The closed loop is therefore checked as well. The loadstep bench steps 0 to 100 uA on
 5 and 15 pF at every corner and prints the peak-to-peak ringing over the last 5 us of each level
 (rows light_step_ring_hi and light_step_ring_lo, at most 1 mV).
 
