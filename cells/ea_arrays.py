@@ -1,13 +1,4 @@
-"""Types out the two regular arrays of cells/ea.spice (generated lines, committed in that file).
-
-  sinks    the folding-node sinks, four series stacks a side (s = A, B; k = 1..4):
-           XMS{s}{k}T FL{s} IBIAS S{s}{k} VSS ... and XMS{s}{k}B S{s}{k} IBIAS VSS VSS ...
-  divider  the trim unit-current divider's lower leg, 72 equal res_high_po units from VREFM to VSS:
-           XRB{k} RB{k-1} RB{k} VSS ..., RB0 = VREFM, RB72 = VSS
-
-Usage: python3 cells/ea_arrays.py sinks|divider
-tests/test_ea_arrays.py checks that cells/ea.spice holds exactly these lines.
-"""
+"""Arrays of cells/ea.spice (usage: python3 cells/ea_arrays.py sinks|divider)."""
 
 import sys
 

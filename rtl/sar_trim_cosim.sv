@@ -1,19 +1,10 @@
-// sar_trim_cosim: sar_trim for ngspice's d_cosim (simulation="ivlng", Icarus).
-// One input vector and one output vector, so that the pin order is fixed: d_cosim's first pin of
-// a vector is its most significant bit.
-//   din  pins, in order: CLK EN CMP WAKE WCODE5..WCODE0          -> din[9] .. din[0]
-//   dout pins, in order: TRIM5..TRIM0 TRIMB5..TRIMB0 CAL DONE    -> dout[13] .. dout[0]
-// WAKE and WCODE are bench-only. With WAKE high at 1 ns, u_sar is put in a state that silicon may
-// power up in: done = 1, code WCODE, both EN samples high (which holds that state longest, until
-// the third rising CLK edge with EN low). rtl/sar_trim_io.spice ties them low, so every bench
-// but seq starts the logic with no initial value, as sar_trim.sv itself has none.
-// Build (from the project's root):
-//   iverilog -g2012 -o build/rtl/sar_trim_cosim.vvp rtl/sar_trim_cosim.sv rtl/sar_trim.sv
-// The trim sign can be set at build time: -Psar_trim_cosim.KEEP_IF=1 for the opposite DAC sign.
+// sar_trim_cosim: sar_trim under d_cosim
 `timescale 1ns/1ns
 
+// One vector each way keeps the pin order fixed, since d_cosim takes a vector's first pin as
+// its most significant bit.
 module sar_trim_cosim #(
-    parameter logic KEEP_IF = 1'b0   // the ea's DAC: a higher code raises AOUT
+    parameter logic KEEP_IF = 1'b0   // the ea's DAC
 ) (
     input  wire [9:0]  din,
     output wire [13:0] dout
@@ -28,7 +19,7 @@ module sar_trim_cosim #(
 
     assign dout = {trim, trim_n, cal, done};
 
-    // preload the woken state
+    // preload the woken state, bench only
     // Wait 1 ns so that the bench's first input events (adc_bridge, 20 ps) have arrived.
     initial begin
         #1;
