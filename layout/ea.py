@@ -33,7 +33,7 @@ DEVICES = {
 lay = None  # the Layout, set in main()
 
 
-# ---- rows, tracks and ties ----------------------------------------------------------------------------
+# rows, tracks and ties
 def dummy(net):
     return {"L": net, "R": net, "G": net, "B": net}
 
@@ -142,7 +142,7 @@ def up(net, x, y0, y1):
     lay.vw("m3", x, y0, y1, net)
 
 
-# ---- the input quad: XM1A..D (VREF -> FLA) and XM2A..D (INN -> FLB), w/l = 10/2, common centroid -----
+# input quad, common centroid
 def quad(x0, y0):
     """Two rows, D A B B A D over D B A A B D, in one n-well on CS. Each row: tracks CS (centre),
     FLA (+2) and FLB (-2) over the strips; VREF along the top gate bars, INN along the bottom ones."""
@@ -177,7 +177,7 @@ def quad(x0, y0):
     return out
 
 
-# ---- the replica: XMR1/XMR2 over their cascodes XMRC1/XMRC2, each as two w=10 halves, in an RS well --
+# replica pair over its cascodes
 def replica(x0, y0, ext):
     """Bottom row: the cascodes D C1 C2 C2 C1 D (gates VSS); top row: the pair D R1 R2 R2 R1 D (gates
     VREF on the top bars, VREFM on the bottom ones). Tracks: RS, RX1, RX2 over the pair; RX1, RX2, RD1,
@@ -227,7 +227,7 @@ def replica(x0, y0, ext):
     return out
 
 
-# ---- the tail and bias PMOS: XMTR XMT1..4 XMPB XMPN (w/l = 4/4, gates PB) in a VIN well ------------------
+# tail and bias PMOS
 def tail(x0, y0):
     T = lambda d, f: ("p4x4", mosfet(d, "PB", "VIN", "VIN", f))  # noqa: E731
     cols = [("p4x4", dummy("VIN")), T("RS", 1), T("CS", 0), T("CS", 1), T("PB", 0), T("CS", 0), T("CS", 1),
@@ -247,11 +247,9 @@ def tail(x0, y0):
     return out
 
 
-# ---- the mirror: XMP3/XMP4 (16/4 as two 8/4 halves) over XMP5/XMP6 (8/1 as two 4/1 halves), XS3P, XMPC --
-# AOUT runs in one column at the left of this block and of cascodes() below it, at x0 + 0.69 + AOUT_X.
-# XMP6's two halves abut on a shared drain there, XS3P and XS3N put their AOUT strips under it, and the
-# port leaves to the cell's left edge between the two rings. Every other net between the two blocks rises
-# to the right of the column, to keep AOUT's capacitance in cal low. XMN5's drain (LM) comes up at LM_X.
+# PMOS mirror, XS3P and XMPC
+# Keep AOUT in one short column at AOUT_X, with every other net between this block and cascodes()
+# to its right, because AOUT's capacitance sets the comparator's settling in cal.
 AOUT_X, LM_X = 3.73, 11.82
 MIRROR_B = [0.975, AOUT_X - 0.645, AOUT_X + 0.645, 13.81, 23.375, 28.975]   # dummy, XMP6, XMP6, XMP5, XMP5, dummy
 MIRROR_C = [AOUT_X + 0.395, 8.31]                                         # XS3P, XMPC
@@ -310,11 +308,9 @@ def mirror(x0, y0):
     return out
 
 
-# ---- the NMOS cascodes XMN4 XMN3 XMN5 over the switches XS3N XMPD XS1 XS2 XMNC, in a VSS ring ----------------
-# Device origins (um from the ring's inner edge + 0.4): the cascodes at 3.4 pitch; below them the switches.
-# XS3N sits with its AOUT strip under XMN4's drain, so that AOUT joins them on met1. The met3 lines through
-# the switches' row (FLB at 5.02 and FLA at 7.13 going down, FB down, VREF, CAL_HV, XMNC's NC and VSET up)
-# keep 0.3 um apart.
+# NMOS cascodes over the switches
+# device origins from the ring's inner edge + 0.4 um
+# The met3 lines through the switches' row must keep 0.3 um apart, which sets these origins.
 NC_TOP = [0.975 + 3.4 * k for k in range(5)]
 NC_LOW = [AOUT_X + 0.395, 5.91, 8.61, 10.51, 16.31]   # XS3N, XMPD, XS1, XS2, XMNC
 X_CAL = 9.06
@@ -377,7 +373,7 @@ def cascodes(x0, y0):
     return out
 
 
-# ---- the sinks: XMS{A,B}{1..4} T over B, with the bias stacks XMNP1/2, XMNP3/4 and the diode XMNB ---------
+# folding sinks and bias stacks
 def sinks(x0, y0):
     """Columns D P1 P3 A1 B1 B2 A2 A3 B3 B4 A4 NB D; top row the upper units, bottom row the lower ones,
     every gate on IBIAS. Each column's middle node (SP1, SP2, SAk, SBk) is a met2 link between the rows."""
@@ -411,7 +407,7 @@ def sinks(x0, y0):
     return out
 
 
-# ---- XND1/XND2 (4/16) and the 16 unit diodes XNDU (2/8) ------------------------------------------------------
+# replica mirror and unit diodes
 def diodes(x0, y0):
     u = ("n2x8", mosfet("VSS", "NU", "NU", "VSS"))  # L = NU (drain and gate), R = VSS
     rows, box = block(x0, y0, [(9.5, [u] * 4)] * 4 + [
@@ -434,9 +430,8 @@ def diodes(x0, y0):
     return out
 
 
-# ---- the trim DAC: 63 units ea_tu (XMU 2/8 over XMA, XMB 1/0.5) on a 9 x 7 grid, one ring of dummy units --
-# Each bit's units lie point-symmetric about the centre unit (bit 0): a common centroid per bit.
-# Row by row (bottom to top) the bits are 5 | 4,1 | 5,2 | 3,0 | 5,2 | 4,1 | 5, placed as below.
+# trim DAC, 9 x 7 units in a ring of dummies
+# each bit point-symmetric about the centre unit
 TRIM_GRID = ["555555555",
              "444414444",
              "552555255",
@@ -536,8 +531,8 @@ def trim(x0, y0):
     return {"box": box, "left": left, "right": right, "y_lo": y_lo, "y_hi": y_hi}
 
 
-# ---- the VREF divider: one generated array of 75 res_high_po 0.69 x 80, chained by met1 at alternate ends ----
-# Left to right: XRDA (dummy), XRA (VREF at the bottom, VREFM at the top), XRB1 .. XRB72, XRDB (dummy).
+# VREF divider, 75 units chained on met1
+# left to right: XRDA, XRA, XRB1 to XRB72, XRDB
 def divider(xc, yc):
     lay.ref("res", xc, yc)
     heads = [lay.devs["res"].heads[2 * i:2 * i + 2] for i in range(75)]   # (bottom, top) of each
@@ -564,7 +559,7 @@ def divider(xc, yc):
     return {"heads": heads, "nets": nets}
 
 
-# ---- Cg: the generated 2 x 2 array of 21 x 21 um MIM units, joined on met4 --------------------------------------
+# Cg, 2 x 2 MIM units joined on met4
 def cap(xc, yc):
     """Top plates (VSET) joined by a met4 bar above the array, bottom plates (VSS) by one below."""
     lay.ref("cap", xc, yc)
@@ -589,7 +584,7 @@ def cap(xc, yc):
             "t0": xc + min(b[0] for b in top), "t1": xc + max(b[2] for b in top)}
 
 
-# ---- wires between blocks: up and down on met3, across on met4 ---------------------------------------------------
+# wires between blocks
 def path(net, pts, start="m2", end="m2"):
     """Corner points of a wire: vertical legs on met3, horizontal legs on met4, a via3 at each turn, and vias
     down to start and end (the metals under the first and last points)."""
@@ -614,7 +609,7 @@ def path(net, pts, start="m2", end="m2"):
             lay.stack(x, y, net, hi, lo)
 
 
-# ---- floorplan ------------------------------------------------------------------------------------------
+# floorplan
 def main(out):
     global lay
     generate(DEVICES, DEV)
@@ -629,8 +624,7 @@ def main(out):
 
 
 def floorplan():
-    # the blocks (lower-left corners of their rings); x0 = 3 for the left column, so that the mirror's and
-    # the cascodes' offsets (XO + ...) line up
+    # place the blocks by their rings' lower-left corners, x0 = 3 for the aligned left column
     XO = 3 + 0.69
     tr = trim(3, 0)
     s = sinks(3, 70)
@@ -647,8 +641,7 @@ def floorplan():
     yT = s["t"][0].y
     mc = m["mpc"].y
 
-    # FLA, FLB: the quad's lines and the cascodes' sources down to the sinks' tracks, which run on to the
-    # trim array's spines at the left
+    # route FLA and FLB down to the sinks and on to the trim spines
     for net, xq, dy in (("FLA", q["xc"] - 0.8, 0.6), ("FLB", q["xc"] + 0.8, -0.6)):
         lay.hw("m2", yT + dy, tr["left"][net], q["xc"] + 1.0, net)
         lay.vw("m3", xq, q["FLA" if net == "FLA" else "FLB"][1], yT + dy, net)
@@ -657,18 +650,16 @@ def floorplan():
         lay.vw("m3", tr["left"][net], tr["y_hi"], yT + dy, net)
         lay.via("v2", tr["left"][net], yT + dy, net)
 
-    # AOUT: XMN4's drain straight up through XS3P to XMP6's shared drain, and out to the port at the
-    # cell's left edge between the two rings. AOUT is the comparator's node in cal, where every fF on it
-    # slows the decision, so the column is short and every other net joining the blocks stays to its right.
+    # route AOUT up its column and out to the left edge
     path("AOUT", [c["AOUT"], m["AOUT"]], "m3", "m3")
     lay.pin(m["s3p"], "L", mc, "m3")
     y_port = snap(c["box"][3] + 1.7)
     lay.via("v2", c["AOUT"][0], y_port, "AOUT")
     lay.hw("m2", y_port, 1.15, c["AOUT"][0], "AOUT")
     lay.label("AOUT", "m2", 1.3, y_port)
-    # LM: XMN5's drain up to the mirror
+    # route LM up to the mirror
     path("LM", [c["LM"], (c["LM"][0], m["LM"])], "m3", "m2")
-    # PC: XMPC's drain to the mirror's cascode gates, the cascode XMN5's gate and on to XMNP3 in the sinks
+    # route PC to the cascode gates and down to XMNP3
     x_pc = m["mpc"].cx("L")
     lay.pin(m["mpc"], "L", mc, "m3")
     lay.vw("m3", x_pc, m["PC"], c["PCy"], "PC")
@@ -676,16 +667,16 @@ def floorplan():
     lay.hw("m2", c["PCy"], x_pc, 22.5, "PC")
     lay.via("v2", x_pc, c["PCy"], "PC")
     path("PC", [(22.5, c["PCy"]), (22.5, 88), (s["PC"][0], 88), s["PC"]], "m2", "m3")
-    # PB: the tail's gate line round the mirror and down to XMNP1
+    # route PB round the mirror to XMNP1
     lay.hw("m2", t["PB"][0], 38.5, t["PB"][1][0], "PB")
     path("PB", [(38.5, t["PB"][0]), (38.5, 90), (s["PB"][0], 90), s["PB"]], "m2", "m3")
-    # NC: XMPN's drain in the tail down to the cascodes' gates and XMNC
+    # route NC down to the cascodes and XMNC
     path("NC", [t["NC"], (t["NC"][0], 126.3), (39.2, 126.3), (39.2, 110.5), (c["NC"][0], 110.5),
                 (c["NC"][0], c["NC"][1])], "m3", "m3")
-    # RS and CS from the tail
+    # route RS and CS from the tail
     path("RS", [t["RS"], (t["RS"][0], 125.3), (71.5, 125.3), (71.5, r["yp"])], "m3", "m2")
     path("CS", [(60.0, t["CS"][0]), (60.0, q["CS"][1])], "m2", "m2")
-    # VSET: XMPD and XS3N up through XS3P to Cg's top plates
+    # route VSET up to Cg's top plates
     s3p = m["s3p"]
     lay.pin(s3p, "R", mc + 0.5)
     x_vset = c["VSET"][1][1]
@@ -693,7 +684,7 @@ def floorplan():
     lay.via("v2", x_vset, mc + 0.5, "VSET")
     path("VSET", [(x_vset, c["VSET"][0]), (x_vset, cg["vset"]), (cg["t0"] + 0.3, cg["vset"])], "m2", "m4")
     lay.label("VSET", "m4", cg["t0"] + 1.0, cg["vset"])
-    # CAL_HV: XS2 and XMPD up to XS3P's gate
+    # route CAL_HV up to XS3P's gate
     yj = mc - 1.275
     lay.vw("m3", c["CAL_HV"][0], c["CAL_HV"][1], yj, "CAL_HV")
     lay.via("v2", c["CAL_HV"][0], c["CAL_HV"][1], "CAL_HV")
@@ -702,11 +693,11 @@ def floorplan():
     lay.hw("m2", yj, c["CAL_HV"][0], s3p.cx("B"), "CAL_HV")
     lay.label("CAL_HV", "m2", c["CAL_HV"][0] - 1.0, yj)
     lay.label("CALB_HV", "m2", XO + 6.0, c["CALB_HV"][0])
-    # INN: the switches to the quad's gate line
+    # route INN to the quad
     lay.hw("m2", c["INN"][0], c["INN"][1][1], q["box"][0] + 0.7, "INN")
     lay.via("v2", q["box"][0] + 0.7, c["INN"][0], "INN")
     lay.vw("m3", q["box"][0] + 0.7, c["INN"][0], q["INN"][0], "INN")
-    # VREF: XS2 over the mirror to the pair's gate line; the divider's bottom end up to the same line
+    # route VREF to the replica pair, from XS2 and from the divider
     path("VREF", [c["VREF"], (c["VREF"][0], 134.0), (63.5, 134.0), (63.5, r["VREF"])], "m3", "m2")
     hb = dv["heads"][1][0]
     lay.via("v1", (hb[0] + hb[2]) / 2, hb[1] + 0.6, "VREF")
@@ -718,7 +709,7 @@ def floorplan():
                    (X_VREFM, r["VREFM"])], "m1", "m2")
     lay.label("FB", "m3", c["FB"][0], 99.5)
     lay.vw("m3", c["FB"][0], c["FB"][1], 99.3, "FB")
-    # RD1 and NU between the replica, the diodes and the trim array
+    # route RD1 and NU between the replica, the diodes and the trim array
     nd1, nd2 = nd["nd1"], nd["nd2"]
     for d in (nd1, nd2):
         gates("RD1", [d], "T", x_to=X_RD1)
@@ -730,7 +721,7 @@ def floorplan():
     for y in nd["NU"] + [nd2.y - 1.0]:
         lay.via("v2", X_NU, y, "NU")
     path("NU", [(X_NU, r["NU"]), (X_NU, 67.0), (tr["right"]["NU"], 67.0), (tr["right"]["NU"], tr["y_hi"])], "m2", "m3")
-    # VSS: the NMOS rings, the cascodes' gates in the replica, the divider's ends and Cg's bottom plates
+    # join VSS across the rings, the divider and Cg
     for x, ya, yb in ((20.5, c["box"][1] + 0.145, s["box"][3] - 0.145), (48.0, s["box"][1] + 0.145, tr["box"][3] - 0.145),
                       (95.0, nd["box"][1] + 0.145, tr["box"][3] - 0.145), (93.9, r["VSS"], nd["box"][3] - 0.145)):
         lay.vw("m3", x, ya, yb, "VSS")
@@ -745,7 +736,7 @@ def floorplan():
     h74 = dv["heads"][74][1]
     path("VSS", [((h74[0] + h74[2]) / 2, h74[1] + 0.4), ((h74[0] + h74[2]) / 2, cg["vss"]), (cg["x1"], cg["vss"])], "m1", "m4")
     lay.label("VSS", "m1", tr["box"][0] + 0.145, 30.0)
-    # VIN: the mirror's ring to the tail's
+    # join VIN from the mirror's ring to the tail's
     lay.hw("m2", 130.0, ring_pin(m["box"], "right", 130.0, "VIN"), ring_pin(t["box"], "left", 130.0, "VIN"), "VIN")
     lay.label("VIN", "m1", t["box"][0] + 0.145, 131.0)
     lay.label("IBIAS", "m2", 6.0, s["IBIAS"][0])
