@@ -1,14 +1,4 @@
-# ilmfastrail: build, main job and tests.
-#   make        the main job: the whole bench at tt (extracted ea) and its plot, doc/whole_tt.png
-#   make test   pytest, then `signoff run` on each configuration in signoff/
-#   make rtl    the logic's co-simulation model for ngspice (build/rtl/sar_trim_cosim.vvp)
-#   make sizing the gm/ID and delay tables (build/sizing/)
-#   make gds    the drawn error amplifier, build/gds/ea.gds (layout/ea.py)
-#   make crossings  the short benches and the whole bench at the range crossings (outside CI),
-#               results recorded by hand in doc/crossings.md. It exits non-zero as things stand:
-#               --corner also holds the rows stated at tt alone to the crossings, and ea_current
-#               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see doc/crossings.md.
-# Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
+# ilmfastrail build and tests
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -19,8 +9,10 @@ WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
 .PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean
 
+# main job: the whole bench at tt and its plot
 all: doc/whole_tt.png
 
+# co-simulation model of the logic
 rtl: $(VVP)
 
 $(VVP): $(RTL)
@@ -33,6 +25,7 @@ whole-tt: $(VVP) gds
 doc/whole_tt.png: whole-tt benches/plot_whole.py
 	$(PYTHON) benches/plot_whole.py $(WHOLE_TT) $@
 
+# pytest, then signoff run on each configuration
 test: pytest signoff
 
 pytest:
@@ -41,13 +34,18 @@ pytest:
 signoff: $(VVP) gds
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS); done
 
+# gm/ID and delay tables
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/lvlshift_delay.py --out build/sizing
 
+# drawn error amplifier
 gds:
 	$(PYTHON) layout/ea.py build/gds/ea.gds
 
+# range crossings, outside CI
+# This target exits non-zero, because --corner also holds the rows stated at tt alone, such as
+# ea_current, to the crossings (doc/crossings.md).
 CROSSINGS := ff_hot_lowv,ss_cold_lowrc,ff_cold_highrc,sf_hot,fs_cold
 
 crossings: $(VVP) gds

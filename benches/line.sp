@@ -1,9 +1,8 @@
-* line: VIN 4.5 V then 5.5 V at 800 uA, run mode, at the corner's process and temperature
-* VIN holds 4.5 V to 30 us, ramps to 5.5 V in 10 us, holds to 70 us.
-* line_mv = |mean over [65, 70] us - mean over [25, 30] us|
+* line: VIN 4.5 V then 5.5 V, 800 uA, run mode
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
+* 4.5 V to 30 us, 5.5 V from 40 us
 VVIN vin_s 0 pwl(0 4.5 30u 4.5 40u 5.5)
 RVIN vin_s vin 1
 ILOAD vout 0 800u

@@ -1,19 +1,13 @@
-* loadstep: a rail of {cl} (10 pF) and a load of {ilo} <-> {ihi} (400 <-> 800 uA) with 100 ns edges, code 100000, run mode
-* Rising edge at 5 us, falling edge at 15 us, stop at 25 us.
-*   under_mv        mean over [4, 5] us less the minimum in [5, 15] us
-*   over_mv         maximum in [15, 25] us less the mean over [14, 15] us
-*   settle_rise_mv  |v(6 us) - mean over [14, 15] us|: 1 us after the rising edge begins
-*   settle_fall_mv  |v(16 us) - mean over [24, 25] us|: 1 us after the falling edge begins
-*   ring_hi_mv      peak-to-peak over [10, 15] us, ring_lo_mv over [20, 25] us: a closed-loop check
-*                   of stability, since a return ratio whose phase passes -180 deg with gain left
-*                   (the local loop above about 12 pF at no load) is only conditionally stable
+* loadstep: 100 ns load steps, run mode, code 100000
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p ilo=400u ihi=800u
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
 VVIN vin_s 0 {vdd}
 RVIN vin_s vin 1
+* steps at 5 and 15 us, stop at 25 us
 ILOAD vout 0 pwl(0 {ilo} 5u {ilo} 5.1u {ihi} 15u {ihi} 15.1u {ilo})
 .tran 5n 25u 0 20n
+* deviation and settling
 .meas tran v400a avg v(vout) from=4u to=5u
 .meas tran vmin min v(vout) from=5u to=15u
 .meas tran v800 avg v(vout) from=14u to=15u
@@ -21,6 +15,7 @@ ILOAD vout 0 pwl(0 {ilo} 5u {ilo} 5.1u {ihi} 15u {ihi} 15.1u {ilo})
 .meas tran v400b avg v(vout) from=24u to=25u
 .meas tran vr1 find v(vout) at=6u
 .meas tran vf1 find v(vout) at=16u
+* ringing at each level, a closed-loop stability check
 .meas tran vhmax max v(vout) from=10u to=15u
 .meas tran vhmin min v(vout) from=10u to=15u
 .meas tran vlmax max v(vout) from=20u to=25u

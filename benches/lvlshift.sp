@@ -1,46 +1,39 @@
-* lvlshift bench: down- and up-shifter delays, run-mode VIN current, default with VDD18 absent
-* Prints tdown_ns (AOUT crossing VIN/2 to CMP crossing VDD18/2, worst of rise and fall), tup_ns
-* (CAL crossing VDD18/2 to CAL_HV and CALB_HV crossing VIN/2, worst of four), irun_ua (VIN current,
-* run mode, CAL = 0, AOUT at 2.1 V, mean over 8..10 us of a transient), calhv_unpowered_v and
-* calbhv_unpowered_v (VIN ramped up with VDD18 at 0 V), calhv_lost_v and calbhv_lost_v (VDD18 lost
-* in run mode). Loads: CMP drives the kit's hd buffer on VDD18; CAL_HV and CALB_HV drive three
-* 5 V NMOS gates each (W/L = 10/0.5, about 50 fF), standing for S1/S2, Mpd and S3.
+* lvlshift bench: delays, run current, default without VDD18
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lvlshift.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=5.0 vlogic=1.8
 
-* switch-gate load: three 5 V NMOS gates, source/drain on VSS
+* switch-gate load: three 5 V NMOS gates, about 50 fF
 .subckt swload G VSS
 XL1 VSS G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL2 VSS G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL3 VSS G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends swload
 
-* level references for the measures (no load)
+* levels for the measures, no load
 VPV pv 0 {vdd}
 VPL pl 0 {vlogic}
 
-*** Case 1: powered; cal, AOUT edges, CAL edges, then run mode
+* case 1: cal, AOUT edges, CAL edges, then run mode
 VIN1 vins 0 {vdd}
 RIN1 vins vin 1
 V181 v18s 0 {vlogic}
 R181 v18s v18 1
-* AOUT from a source with 2 ns edges through 10 kOhm (0.3 V low, VIN - 0.3 V high; 2.1 V in run):
-* fast against the shifter, so that the trip's distance from VIN/2 adds little to the delay
+* AOUT with 2 ns edges through 10 kOhm, fast against the shifter
 VA aouts 0 PWL(0 0.3 0.5u 0.3 0.502u {vdd-0.3} 1.5u {vdd-0.3} 1.502u 0.3 2u 0.3 2.01u 2.1)
 RA aouts aout 10k
-* CAL: 1.8 V logic with 5 ns edges through 50 Ohm; high (cal), low at 2.5 us, high at 3.5 us, low
-* from 4.5 us on (run)
+* CAL: low at 2.5 us, high at 3.5 us, low from 4.5 us on
 VC calss 0 PWL(0 {vlogic} 2.5u {vlogic} 2.505u 0 3.5u 0 3.505u {vlogic} 4.5u {vlogic} 4.505u 0)
 RC calss cal 50
 X1 vin v18 0 aout cal cmp calhv calbhv lvlshift
+* CMP into the hd buffer
 XB cmp 0 0 v18 v18 cmpbuf sky130_fd_sc_hd__buf_1
 CB cmpbuf 0 2f
 XLA calhv 0 swload
 XLB calbhv 0 swload
 
-*** Case 2: VDD18 absent, VIN ramps 0 -> vdd in 5 us
+* case 2: VDD18 absent, VIN ramps in 5 us
 VIN2 vin2s 0 PWL(0 0 5u {vdd})
 RIN2 vin2s vin2 1
 V182 v182s 0 0
@@ -49,7 +42,7 @@ X2 vin2 v182 0 0 0 cmp2 calhv2 calbhv2 lvlshift
 XLA2 calhv2 0 swload
 XLB2 calbhv2 0 swload
 
-*** Case 3: run mode (CAL = 0), VDD18 lost at 5 us (1 us fall)
+* case 3: run mode, VDD18 lost at 5 us
 VIN3 vin3s 0 {vdd}
 RIN3 vin3s vin3 1
 V183 v183s 0 PWL(0 {vlogic} 5u {vlogic} 6u 0)
@@ -57,10 +50,11 @@ R183 v183s v183 1
 X3 vin3 v183 0 0 0 cmp3 calhv3 calbhv3 lvlshift
 XLA3 calhv3 0 swload
 XLB3 calbhv3 0 swload
-
 .control
+
 save v(pv) v(pl) v(aout) v(cmp) v(cal) v(calhv) v(calbhv) i(vin1) v(calhv2) v(calbhv2) v(calhv3) v(calbhv3)
 tran 0.5n 10u 0 2n
+* measure delays at the half levels
 let hv = v(pv)[0] / 2
 let hl = v(pl)[0] / 2
 meas tran tdr trig v(aout) val=$&hv rise=1 targ v(cmp) val=$&hl rise=1
@@ -69,11 +63,13 @@ meas tran tuf1 trig v(cal) val=$&hl fall=1 targ v(calhv) val=$&hv fall=1
 meas tran tuf2 trig v(cal) val=$&hl fall=1 targ v(calbhv) val=$&hv rise=1
 meas tran tur1 trig v(cal) val=$&hl rise=1 targ v(calhv) val=$&hv rise=1
 meas tran tur2 trig v(cal) val=$&hl rise=1 targ v(calbhv) val=$&hv fall=1
+* measure run current and the default states
 meas tran iav avg i(vin1) from=8u to=10u
 meas tran vhu find v(calhv2) at=9.9u
 meas tran vbu find v(calbhv2) at=9.9u
 meas tran vhl find v(calhv3) at=9.9u
 meas tran vbl find v(calbhv3) at=9.9u
+* take the worst edges
 let tdn = tdr
 if tdf > tdr
   let tdn = tdf

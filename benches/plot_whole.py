@@ -1,9 +1,4 @@
-"""Plot of the whole bench at one corner: VOUT, CAL, EN and DONE against time (PNG for the README).
-
-Reads the whole.txt that the whole bench's deck writes (ngspice wrdata) and the trim code from the
-run's log; writes the PNG named on the command line.
-Usage: python3 benches/plot_whole.py RUN_FOLDER OUT.png
-"""
+"""Whole-bench plot (usage: python3 benches/plot_whole.py RUN_FOLDER OUT.png)."""
 
 import re
 import sys

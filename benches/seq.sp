@@ -1,22 +1,6 @@
-* seq: power sequencing with the logic, from all nodes discharged (uic); the rail must never pass 3.6 V
-*
-* Sequences (row condition seqcase; cases 6 to 10 and 11 to 15 repeat 1 to 5):
-*   1  VIN first, 0 -> {vdd} in 1 us; VDD18, IBIAS at 100 us; EN low
-*   2  VIN first, 0 -> {vdd} in 10 us; VDD18, IBIAS at 100 us; EN tied to VDD18 (high from the start)
-*   3  VIN first, 0 -> {vdd} in 100 us; VDD18, IBIAS at 100 us, while VIN still ramps; EN low
-*   4  VDD18, IBIAS first; VIN 0 -> {vdd} in 10 us at 100 us; EN low
-*   5  VDD18, IBIAS first; VIN 0 -> {vdd} in 1 us at 100 us; EN tied to VDD18
-* Logic state at power-up:
-*   1 to 5    none: the logic starts with no initial value, as in every other bench
-*   6 to 10   woken with DONE = 1 and code 111111 (the highest rail), EN samples high
-*   11 to 15  woken with DONE = 1 and code 000000, EN samples high
-* The woken state is a bench-only preload through the wake pins of rtl/sar_trim_cosim.sv; with
-* EN low the logic leaves it at the third rising CLK edge after VDD18, with EN high it keeps it.
-* IBIAS is drawn from VIN as in every bench; before VIN it flows from VIN's source at 0 V.
-* Figures: peak_v (highest output over the run), vout_end_v (output at the end), case, and the
-* logic's DONE and code 0.5 us after VDD18 is valid, before its first clock edge (woken_done,
-* woken_code).
+* seq: power sequencing from all nodes discharged
 .param vdd=5 vlogic=1.8 ibias=5u seqcase=1 cl=10p
+* case to sequence and wake state
 .param sequence={seqcase - 5*floor((seqcase - 1)/5)}
 .param wakeup={floor((seqcase - 1)/5)}
 .param vinfirst={sequence <= 3 ? 1 : 0}
@@ -27,7 +11,7 @@
 .include ../cells/ilmfastrail.spice
 .include ../rtl/sar_trim_io.spice
 
-* the logic with its wrapper's wake pins driven: WAKE and the code from the case
+* logic with the wake pins driven
 .subckt sar_trim_woken VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE WAKE WC5 WC4 WC3 WC2 WC1 WC0
 XPINS VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
@@ -46,7 +30,7 @@ XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
 XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done wake wc5 wc4 wc3 wc2 wc1 wc0 sar_trim_woken
 
-* wake request: a bench setting, not a signal, so it is valid from time 0
+* wake request, a bench setting valid from time 0
 VWAKE wake 0 {wakeup > 0 ? vlogic : 0}
 VWC5 wc5 0 {wakeup == 1 ? vlogic : 0}
 VWC4 wc4 0 {wakeup == 1 ? vlogic : 0}
@@ -55,6 +39,7 @@ VWC2 wc2 0 {wakeup == 1 ? vlogic : 0}
 VWC1 wc1 0 {wakeup == 1 ? vlogic : 0}
 VWC0 wc0 0 {wakeup == 1 ? vlogic : 0}
 
+* supplies, bias and clock in the case's order
 VVIN vin_s 0 pwl(0 0 {tvin} 0 {tvin+trise} {vdd})
 RVIN vin_s vin 1
 VV18 v18_s 0 pwl(0 0 {t18} 0 {t18+1u} {vlogic})
@@ -72,6 +57,7 @@ CL vout 0 {cl}
 .meas tran peak_v max v(vout) from=0 to=250u
 .meas tran vout_end_v find v(vout) at=250u
 .meas tran case param='seqcase'
+* logic state before its first clock edge
 .meas tran d_woken find v(done) at={t18+1.5u}
 .meas tran b0 find v(trim0) at={t18+1.5u}
 .meas tran b1 find v(trim1) at={t18+1.5u}

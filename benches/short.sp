@@ -1,16 +1,4 @@
-* short: VOUT to VSS through 10 Ohm for 20 us at 800 uA, then a steady 1.2 mA load
-*
-* Run 1. The short closes at 10 us and opens at 30 us; stop at 45 us.
-*   i_short_ma       largest VIN current from 12 us (2 us after the short begins) to 30 us
-*   i_short_peak_ma  largest VIN current over the whole short, printed only
-*   vset_short_v     highest VSET from 12 to 30 us
-*   peak_after_v     highest output from 30 to 45 us
-*   t_recover_us     from the release to the output's first rise through 3.275 V, printed only
-* The first 2 us are left out of i_short_ma because the rail falls in well under 1 ns, Cf drags X
-* down with it, and MP passes 20 to 30 mA for a few ns until the limit has lifted X again. That is
-* charge for the 10 pF and Cf, not the current that the limit holds.
-* Run 2. The short stays open; 400 uA more from 5 us (100 ns edge); stop at 20 us.
-*   vout_1m2_v       mean output over 15 to 20 us
+* short: 10 Ohm short for 20 us at 800 uA, then a 1.2 mA load
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
@@ -21,16 +9,18 @@ ILOAD vout 0 800u
 * extra load for run 2, zero in run 1
 IEXTRA vout 0 pwl(0 0 5u 0 5.1u 0)
 
-* the short: 10 Ohm through a switch whose resistance moves on a log scale over a 10 ns control edge
+* short through a switch on a log scale over a 10 ns edge
 VSWC swc 0 pwl(0 0 10u 0 10.01u 1 30u 1 30.01u 0)
 ASW %vd(swc 0) %gd(vsh 0) shortswitch
 .model shortswitch aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=0.01 log=TRUE)
 RSHORT vout vsh 10
 
 .control
-* run 1: the short
+* run the short
 tran 5n 45u 0 10n
 let iin = -i(vvin)
+* Skip the first 2 us of the short, because its first edge is charge for the rail and Cf,
+* not the current that the limit holds.
 meas tran i_short_a max iin from=12u to=30u
 meas tran i_short_peak_a max iin from=10u to=30u
 meas tran vset_short_v max v(xdut.vset) from=12u to=30u
@@ -41,7 +31,7 @@ let i_short_peak_ma = i_short_peak_a*1e3
 let t_recover_us = (t_back - 30u)*1e6
 print i_short_ma i_short_peak_ma vset_short_v peak_after_v t_recover_us
 
-* run 2: the 1.2 mA load, short left open
+* run the 1.2 mA load with the short open
 alter rshort = 1e12
 alter @iextra[pwl] = [ 0 0 5u 0 5.1u 400u ]
 tran 5n 20u 0 20n

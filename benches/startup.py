@@ -1,18 +1,4 @@
-"""Start-up figures of the whole bench: the rail's settling time and peak after calibration.
-
-The window is [DONE, first load edge): DONE's first rise through half the logic supply, and the
-first instant the load current leaves zero. Counting the run's own load edges would charge the
-start-up with the load step's dip (a 0 -> 400 uA edge from no load), so they are left out.
-  final       mean of the output over the window's last 5 us (time-weighted)
-  t_start_us  from DONE to the instant the output enters final +- 25 mV for good (nan if it
-              is still outside at the window's end)
-  peak_v      the highest output inside the window
-The measure fails (raises) if DONE never rises, if the window is shorter than 20 us, or if the
-waveform file is missing or garbled.
-
-Used as the whole bench's post script: reads whole.txt (ngspice wrdata pairs: time and v(vout),
-v(done), i(vls) the load current, v(cal), v(en)) from $SIGNOFF_DIR and prints "name = value" lines.
-"""
+"""Start-up figures of the whole bench."""
 
 import math
 import os
@@ -132,7 +118,7 @@ def main():
     level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
     t, vout, done, iload, _cal, _en = read_wrdata(os.path.join(folder, "whole.txt"), 5)
     t_start, peak, final, t_done, t_edge = startup(t, vout, done, iload, level)
-    # A rail that never settles in the window has no settling time: nan is judged as unmeasured.
+    # Print nan for a rail that never settles in the window, so that it is judged unmeasured.
     print(f"t_start_us = {'nan' if t_start is None else f'{1e6 * t_start:.4f}'}")
     print(f"startup_settled = {0 if t_start is None else 1}")
     print(f"peak_v = {peak:.5f}")

@@ -23,7 +23,7 @@ class StressError(ValueError):
     """The run folder, its netlist or its waveforms do not allow the scan."""
 
 
-# ---- netlist ------------------------------------------------------------------------------------
+# netlist
 
 def logical_lines(text):
     """Joined card lines, lower case, comments removed."""
@@ -160,7 +160,7 @@ def flatten(top, subckts, mos_pattern=MOS_PATTERN):
     return devices, skipped
 
 
-# ---- waveforms ----------------------------------------------------------------------------------
+# waveforms
 
 def read_raw(path):
     """An ngspice binary raw file of real data: the sweep's name and a dict name -> array."""
@@ -213,7 +213,7 @@ def node_vector(waves, node):
     raise StressError(f"node {node} is not in the waveforms")
 
 
-# ---- scan ---------------------------------------------------------------------------------------
+# scan
 
 def device_peaks(devices, sweep, waves):
     """Per device and quantity: (|peak| V, signed value, sweep value at the peak)."""
@@ -259,7 +259,7 @@ def by_device(worst):
     return sorted(groups.items(), key=lambda group: (-abs(group[1][0][0][3]), group[0]))
 
 
-# ---- simulation ---------------------------------------------------------------------------------
+# simulation
 
 def save_cards(devices):
     """.save cards for every node that a MOS terminal sits on."""
@@ -397,7 +397,7 @@ def main(argv=None):
         for path, model, quantity, value, at in rows:
             print(f"  {path:28s} {model:32s} {quantity} {value:+7.3f} V at {format_at(sweep, at)}")
 
-    # print each device once: its worst quantity over the runs, then the others above the limit
+    # print each device once, its worst quantity first
     worst = worst_over_runs(results)
     print(f"\nWorst over {len(results)} runs, |V| above {args.limit:g} V:\n")
     print("| device | model | worst (V) | run | at | also above |")

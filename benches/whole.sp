@@ -1,27 +1,16 @@
-* whole: the regulator and its logic at one corner: power-up, enable, calibration, start-up, load
-*
-* Timeline. Supplies ramp in 1 us from 0. CLK (100 kHz, 1.8 V, 5 ns edges through 50 Ohm) rises at
-* 3, 13, 23 us, ... EN stays low for those three edges (the operating condition that makes the
-* logic's state known) and rises at ten = 25 us. DONE is due at the eighth edge after EN (103 us).
-* Load: 0 until ten + 110 us, 400 uA, then 800 uA at ten + 125 us (100 ns edges); stop at ten + 140 us.
-* tmax 50 ns; the sources' edges are breakpoints.
-* Figures: t_cal_us (EN to DONE), t_start_us and peak_v (benches/startup.py, inside [DONE, first load
-* edge), against the mean of that window's last 5 us), vout_400_v and vout_800_v (means of the last
-* 5 us of each load), iq_ua (VIN current less the load, the larger of the two), i18_ua (VDD18
-* current at 800 uA), code (the trim code found), en_margin_us (EN's rise after the third rising
-* CLK edge: the logic's operating condition, positive when kept).
+* whole: regulator and logic, power-up to load
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .param ten=25u tl1={ten+110u} tl2={ten+125u} tstop={ten+140u}
 .include ../cells/ilmfastrail.spice
 .include ../rtl/sar_trim_io.spice
 
-* the regulator first, so that mismatch sample k draws the same die as in the untrimmed bench
+* Place the regulator first, so that mismatch sample k draws the same die as in untrimmed.
 XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
 XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done sar_trim_io
 
-* supplies and references (real source impedances)
+* supplies and references
 VVIN vin_s 0 pwl(0 0 1u {vdd})
 RVIN vin_s vin 1
 VV18 v18_s 0 pwl(0 0 1u {vlogic})
@@ -31,10 +20,11 @@ RREF vref_s vref 1k
 IBIAS vin ibias pwl(0 0 1u {ibias})
 VCLK clk_s 0 pulse(0 {vlogic} 3u 5n 5n 4.995u 10u)
 RCLK clk_s clk 50
+* EN after the third CLK edge
 VEN en_s 0 pwl(0 0 {ten} 0 {ten+5n} {vlogic})
 REN en_s en 50
 
-* load: {cl} (10 pF) and the stepped current (VLS, 0 V, reads the load current for the post script)
+* rail and load, VLS reads the load current
 CL vout 0 {cl}
 VLS vout vl 0
 ILOAD vl 0 pwl(0 0 {tl1} 0 {tl1+100n} 400u {tl2} 400u {tl2+100n} 800u)
@@ -63,9 +53,10 @@ ILOAD vl 0 pwl(0 0 {tl1} 0 {tl1+100n} 400u {tl2} 400u {tl2+100n} 800u)
 
 .control
 run
-* MC's threshold shift (mV): sample k must show the same value here and in the untrimmed bench
+* print MC's threshold shift, the same for sample k in untrimmed
 let dvt_mc_mv = @m.xdut.xfvf.xmc.msky130_fd_pr__pfet_g5v0d10v5[delvto]*1e3
 print dvt_mc_mv
+* write the waveforms for the post script
 wrdata whole.txt v(vout) v(done) i(vls) v(cal) v(en)
 quit
 .endc

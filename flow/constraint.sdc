@@ -1,7 +1,7 @@
-# sar_trim: timing constraints. The product clocks it at 100 kHz; it is timed at 10 ns so that the
-# slack says something about the logic, with 5% derates early and late on cells and nets.
+# sar_trim timing constraints
 current_design sar_trim
 
+# Time the logic at 10 ns, although it runs at 100 kHz, so that the slack says something.
 set period 10.0
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -11,12 +11,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }
 
+# 5% derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# EN (the system's enable) and CMP (the level shifter's comparator output, settled a period
-# before it is sampled) are timed as clocked inputs, 20% of the period after the clock; the
-# outputs go to kit buffers in front of the analog blocks, 20% of the period before the next edge.
+# inputs and outputs at 20% of the period
+# EN and CMP are timed as clocked inputs, although CMP settles a period before it is sampled.
 set inputs  [get_ports {en cmp}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

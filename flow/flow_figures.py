@@ -1,13 +1,4 @@
-"""Figures of the sar_trim flow run: worst setup and hold slack over the slow and fast corners, and
-the violations that detailed routing left.
-
-    python3 flow/flow_figures.py SLACK_LOG ROUTE_JSON
-
-SLACK_LOG holds the lines 'sar_slack setup|hold slow|fast VALUE' that flow/slack.tcl prints;
-ROUTE_JSON is the route stage's metrics (detailedroute__route__drc_errors). Prints
-setup_slack_ns, hold_slack_ns and route_violations; any missing, repeated or non-finite figure
-raises, so the run fails.
-"""
+"""Flow figures of sar_trim (usage: python3 flow/flow_figures.py SLACK_LOG ROUTE_JSON)."""
 import json
 import math
 import re
@@ -53,6 +44,7 @@ def route_violations(text):
 def main(argv):
     if len(argv) != 3:
         raise SystemExit(__doc__)
+    # read both files, then print the figures
     with open(argv[1]) as log:
         found = slacks(log.read())
     with open(argv[2]) as metrics:

@@ -1,9 +1,5 @@
 #!/bin/bash
-# sar_trim through the kit's stock ORFS flow (sky130hd), then its own timing read-back.
-# From the project's root: bash flow/run_flow.sh
-# Prints setup_slack_ns, hold_slack_ns (worst over the slow and fast corners, 5% derate, on the
-# routed layout with its extracted parasitics) and route_violations; exits non-zero if the flow
-# fails or a figure can't be read.
+# sar_trim flow and timing read-back
 set -u -o pipefail
 root=$(pwd)
 work=$root/build/flow
@@ -11,6 +7,7 @@ out=$work/results/sky130hd/sar_trim/base
 rm -rf "$work"
 mkdir -p "$work" || exit 1
 
+# run the stock flow
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         > "$work/flow.log" 2>&1; then
     echo "run_flow: the flow failed, see $work/flow.log" >&2
@@ -22,7 +19,7 @@ for file in 6_final.odb 6_final.spef; do
     [ -s "$out/$file" ] || { echo "run_flow: no $out/$file" >&2; exit 1; }
 done
 
-# The corners' Liberty as the flow took it from flow/config.mk.
+# read back the corners' Liberty from flow/config.mk
 lib_files() {
     make -s -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         "print-$1_LIB_FILES" | sed -n "s/^$1_LIB_FILES: //p"
@@ -31,11 +28,12 @@ for side in SLOW FAST; do
     [ -n "$(lib_files $side)" ] || { echo "run_flow: no $side Liberty from flow/config.mk" >&2; exit 1; }
 done
 
-# Worst slacks at each corner, read from the routed database and its extracted parasitics.
+# time the routed database with its extracted parasitics
 SAR_ODB=$out/6_final.odb SAR_SPEF=$out/6_final.spef SAR_SDC=$root/flow/constraint.sdc \
 SLOW_LIB_FILES=$(lib_files SLOW) FAST_LIB_FILES=$(lib_files FAST) \
     openroad -exit -no_init "$root/flow/slack.tcl" > "$work/slack.log" 2>&1 || {
     echo "run_flow: timing read-back failed, see $work/slack.log" >&2; exit 1; }
 
+# print the figures
 python3 "$root/flow/flow_figures.py" "$work/slack.log" \
     "$work/logs/sky130hd/sar_trim/base/5_2_route.json" || exit 1

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables for the 5 V devices, sky130_fd_pr__nfet_g5v0d10v5 and __pfet_g5v0d10v5.
-
-For each corner (tt 27 C, ss 125 C, ss -40 C, ff -40 C) one ngspice deck sweeps |VGS| from 0 to
-4 V at |VDS| = 1.0 V and again at 2.5 V, with W = 10 um, nf = 1 and L = 0.5, 1, 2, 4 um, source
-and body at 0 V. gm, gds, Cgg and ID come from the simulator's operating-point values; gm/ID is
-also taken numerically from ID(VGS) as a cross-check (column gm_id_num).
-
-Writes <out>/gmid_nfet.csv, gmid_pfet.csv, gmid_summary.csv and gmid.png (gm/ID against ID/W,
-one panel per device, one colour per corner, L = 1 um).
-
-    python3 sizing/gmid.py --out build/sizing
-"""
+"""gm/ID tables of the 5 V devices."""
 import argparse
 import csv
 import math
@@ -191,16 +180,22 @@ def main(argv=None):
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
     run_dir = os.path.abspath(a.out)
+
+    # sweep every corner
     rows_by_dev = {dev: [] for dev in DEVS}
     for cname, section, temp in CORNERS:
         r = tables(cname, section, temp, run_dir)
         for dev in DEVS:
             rows_by_dev[dev] += r[dev]
+
+    # write the tables and the plot
     for dev in DEVS:
         write_csv(os.path.join(a.out, f"gmid_{dev}.csv"), rows_by_dev[dev])
     summ = summarise(rows_by_dev)
     write_csv(os.path.join(a.out, "gmid_summary.csv"), summ)
     plot(rows_by_dev, os.path.join(a.out, "gmid.png"))
+
+    # print the summary
     print(f"{'device':5s} {'corner':8s} {'L':>4s} {'gm/ID':>5s} {'ID/W uA/um':>10s} "
           f"{'fT MHz':>8s} {'A@1V':>6s} {'A@2.5V':>7s}")
     for s in summ:

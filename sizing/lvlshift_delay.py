@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Level shifter delay against load, at the four corners.
-
-Runs cells/lvlshift.spice in ngspice: one deck per corner, four copies of the cell, copy k loaded
-by CMP_LOADS[k] on CMP and HV_LOADS[k] on each of CAL_HV and CALB_HV. Stimulus as in
-benches/lvlshift.sp: AOUT (2 ns edges through 10 kOhm, 0.3 V to VIN - 0.3 V) up at 0.5 us and
-down at 1.5 us with CAL = 1; CAL (5 ns edges through 50 Ohm) down at 2.5 us, up at 3.5 us.
-Measures, with sizing/measure.py:
-    down  AOUT crossing VIN/2 to CMP crossing VDD18/2 (rise: AOUT up, CMP up; fall: both down)
-    up    CAL crossing VDD18/2 to CAL_HV and to CALB_HV crossing VIN/2 (each edge of CAL)
-Writes <out>/lvlshift_delay.csv (corner, path, edge, load_f, delay_ns) and lvlshift_delay.png
-(worst edge of each path against load, one line per corner), and prints the worst corner of each
-path at each load.
-
-    python3 sizing/lvlshift_delay.py --out build/sizing
-"""
+"""Level shifter delay against load."""
 import argparse
 import csv
 import os
@@ -128,17 +114,23 @@ def main(argv=None):
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
     run_dir = os.path.abspath(a.out)
+
+    # simulate every corner and measure each copy
     rows = []
     for name, section, temp, vin, vl in CORNERS:
         cols = run_corner(name, section, temp, vin, vl, run_dir)
         for path, edge, k, d in delays(cols, vin, vl):
             load = CMP_LOADS[k] if path == "down" else HV_LOADS[k]
             rows.append(dict(corner=name, path=path, edge=edge, load_f=load, delay_ns=d * 1e9))
+
+    # write the table and the plot
     with open(os.path.join(a.out, "lvlshift_delay.csv"), "w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=list(rows[0].keys()))
         w.writeheader()
         w.writerows(rows)
     plot(rows, os.path.join(a.out, "lvlshift_delay.png"))
+
+    # print the worst corner of each path and load
     print(f"{'path':10s} {'load fF':>7s} {'worst corner':>12s} {'delay ns':>9s}")
     for path in ("down", "up_calhv", "up_calbhv"):
         loads = CMP_LOADS if path == "down" else HV_LOADS

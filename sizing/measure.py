@@ -1,17 +1,4 @@
-"""Measurement functions for the sizing tables and the level shifter's delay.
-
-Pure functions on numpy arrays. Every function checks its input and raises ValueError on an
-empty, NaN-bearing, unequal-length or non-monotonic input, so that a garbled table fails loudly
-instead of giving a plausible number.
-
-    gm/ID (numerical)   d(ln ID)/dVGS, from ID(VGS)
-    intrinsic gain      gm/gds
-    transit frequency   fT = gm / (2*pi*Cgg)
-    ID/W at a gm/ID     interpolation on the strong-inversion side of the gm/ID peak
-    worst corner        the corner whose figure is lowest (or highest)
-    crossing time       first crossing of a level by a rising or falling edge
-    delay               input crossing to the next output crossing
-"""
+"""Sizing and delay measurements."""
 import math
 
 import numpy as np

@@ -1,29 +1,4 @@
-// sar_tb: self-checking bench for sar_trim, and its reset test.
-//
-// Two instances run side by side from one CLK and EN:
-//   dut_a: KEEP_IF = 1 on an amplifier whose trim DAC moves AOUT down as the code rises;
-//   dut_b: KEEP_IF = 0 on an amplifier whose trim DAC moves AOUT up as the code rises.
-// The behavioural amplifier: residual input offset r = vos - (code - 31.5)*STEP (dut_a), or its
-// negative (dut_b); AOUT is high, cmp = 1, while that is positive. Its output needs TSETTLE (0.9 of
-// a period) to settle after the code changes, and shows the wrong side until then, so a decision
-// taken earlier than a period after its trial code fails.
-// Reference: a SAR on a monotonic comparator ends on the number of codes 1..63 at which it keeps the
-// trial bit; the bench counts them from the amplifier's function, independently of the search.
-//
-// Checks (each miss adds one to failures):
-//  - power-up: no register is known at time 0 and no output before the third en-low edge (no
-//    initial value hides a register that the en-low samples would not set);
-//  - reset state after three en-low edges: trim = 100000, trim_n = 011111, cal = 1, done = 0;
-//  - after EN rises: the code after each of edges 1..8 (bit 5 at edge 3, bits 4..0 at 4..8, the
-//    trial of the next bit set), done only from edge 8 with cal falling with it, the final code;
-//  - offsets across and beyond the trim range, both signs, exact decision boundaries;
-//  - EN runts low (shorter than a period, catching one edge) in the search and after done, and
-//    runts high in the reset state: nothing changes;
-//  - re-arm: EN low for two samples returns to the reset state at the third edge, not earlier,
-//    from done and from mid-search; the next calibration finds its own code.
-// Reset test (unknowns): x or z bits over every output of both instances, after the operating
-// condition's three en-low edges at power-up and at each return to the reset state.
-// Prints "failures = N" and "unknowns = N" at the end.
+// sar_tb: self-checking bench for sar_trim
 `timescale 1ns/1ns
 
 module sar_tb;
@@ -47,7 +22,7 @@ module sar_tb;
     sar_trim #(.KEEP_IF(1'b0)) dut_b (.clk(clk), .en(en), .cmp(cmp_b),
         .trim(trim_b), .trim_n(trim_n_b), .cal(cal_b), .done(done_b));
 
-    // ---- behavioural amplifiers ------------------------------------------------------------
+    // behavioural amplifiers
     function automatic logic aout_high(input logic [5:0] code, input real v, input bit rising_dac);
         real r;
         if ($isunknown(code)) return 1'bx;
@@ -73,7 +48,7 @@ module sar_tb;
         cmp_b <= #(TSETTLE) aout_high(trim_b, vos, 1'b1);
     end
 
-    // ---- clock and watchdog ----------------------------------------------------------------
+    // clock and watchdog
     initial begin
         clk = 1'b0;
         forever #(T / 2) clk = ~clk;
@@ -87,7 +62,7 @@ module sar_tb;
         end
     end
 
-    // ---- checking helpers ------------------------------------------------------------------
+    // checking tasks
     task automatic fail(input string what);
         failures = failures + 1;
         if (prints < 60) $display("FAIL t=%0t us vos=%0.3f: %s", $time / 1000, vos, what);
@@ -188,7 +163,7 @@ module sar_tb;
         $finish;
     endtask
 
-    // ---- the sequence ----------------------------------------------------------------------
+    // the sequence
     integer i, n_off;
     real    offsets[$];
 
