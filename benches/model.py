@@ -457,6 +457,16 @@ def extract(corner):
     div_text, div_names = div_deck(corner)
     div = run_deck(corner, "extract_div", div_text, div_names)
 
+    # print the block figures before any fit can stop the bench
+    block = {
+        "gm_mp_400_ms": fvf[f"mp_gm_{LOADS.index(400e-6)}"] * 1e3,
+        "gm_mp_800_ms": fvf[f"mp_gm_{LOADS.index(800e-6)}"] * 1e3,
+        "gm_mc_us": fvf[f"mc_gm_{BIAS_SCALES.index(1.0)}"] * 1e6,
+        "i_mc_ua": fvf[f"mc_id_{BIAS_SCALES.index(1.0)}"] * 1e6,
+    }
+    for name, value in block.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
     params = fvf_parameters(corner, fvf)
     ea_params, vos = ea_parameters(corner, ea)
     params.update(ea_params)
@@ -479,10 +489,6 @@ def main():
         "dev_err_pct": agreement_pct(under_t, over_t, under_m, over_m),
         "under_transistors_mv": under_t * 1e3, "under_model_mv": under_m * 1e3,
         "over_transistors_mv": over_t * 1e3, "over_model_mv": over_m * 1e3,
-        "gm_mp_400_ms": fvf[f"mp_gm_{LOADS.index(400e-6)}"] * 1e3,
-        "gm_mp_800_ms": fvf[f"mp_gm_{LOADS.index(800e-6)}"] * 1e3,
-        "gm_mc_us": fvf[f"mc_gm_{BIAS_SCALES.index(1.0)}"] * 1e6,
-        "i_mc_ua": fvf[f"mc_id_{BIAS_SCALES.index(1.0)}"] * 1e6,
         "gm_in_us": params["gm_in"] * 1e6,
         "trim_step_mv": 2 * params["trim_unit"] * 1e3,
         "cf_pf": params["c_f"] * 1e12,

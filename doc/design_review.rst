@@ -25,7 +25,8 @@ Review of the plan
      - high
      - T(s) from the node equations at X and VOUT, Cf = 2.25 pF, MP sized for Vov about 0.3 V,
        I_MC = 30 uA (cells/fvf.spice).
-     - loop bench at every load and corner (pm_local), loadstep at ss_hot, fault cf_undersized.
+     - loop bench at every load and corner (pm_local), loadstep at ss_hot, fault cf_undersized;
+       the model bench extracts gm_MP at 400 and 800 uA (model_agreement), fault mb_half_units.
    * - DR2
      - Trim step followed 1/(gm/ID), so range and step could not both hold (ss_cold range 13.6 mV,
        ss_hot step 0.68 mV), and a code found cold over-corrects hot.
@@ -138,8 +139,8 @@ Review of the first whole regulator
    * - R7
      - "32 samples" were 8 dies at four corners.
      - low
-     - Wording in the README.
-     - README.
+     - Wording in the README, and the residual over many dies from the model.
+     - README; make residual (doc/residual.md, 1000 model dies).
    * - R8
      - AOUT settles in about one clock period in cal, so a decision could depend on the previous
        trial.

@@ -261,8 +261,24 @@ run's light-load ringing rows (0 <-> 100 uA at 5 and 15 pF) check this in closed
 
 ### Supply rejection against frequency
 
-This figure is made by `make psrr` (the model's rejection sweep from 1 Hz to 10 MHz, with the
-transistor points of the ripple bench) and is added here when that record has run.
+`make psrr` draws this figure from the Verilog-A model (models/ilmfastrail.va), with its parameters
+taken from block runs at each corner, from 1 Hz to 10 MHz at 800 uA and 10 pF. The circles are AC
+runs of the transistors (extracted ea) at the same corners. The record, with the command that made
+it, is doc/psrr.md.
+
+![rejection against frequency](psrr.png)
+
+| corner | model, 100 kHz | transistors, 100 kHz | model, 1 Hz | model, 10 MHz |
+|---|---|---|---|---|
+| tt | 65.1 dB | 64.3 dB | 78.9 dB | 7.7 dB |
+| ss_hot | 57.5 dB | 56.5 dB | 74.5 dB | 6.2 dB |
+| ss_cold | 62.5 dB | 61.2 dB | 76.0 dB | 7.7 dB |
+| ff_cold | 73.6 dB | 71.6 dB | 79.7 dB | 9.3 dB |
+
+The model reads within 2 dB of the transistors at 100 kHz. Both show a sharp peak of the rejection
+near 40 kHz, where two paths from VIN to the rail cancel. Which paths these are has not been
+analysed. Above the
+global crossover the rejection falls with the local loop's gain, and near 10 MHz little is left.
 
 ### Output noise density
 

@@ -813,6 +813,73 @@ rail are still at 0 V (5.46 to 5.50 V). The swings fall into three kinds.
 You can rerun the scan on the final circuit with the same commands. It takes under a minute a run
 on one ngspice thread, and it deletes its waveform file after each run unless you give `--keep`.
 
+## The behavioural model
+
+models/ilmfastrail.va is the whole regulator in Verilog-A, compiled by OpenVAF. It uses only
+continuous-time constructs. Its inputs are CAL, the six trim bits and the input offset (a voltage
+on the vos pin, in volts, taken as FB - VREF at balance with no correction). You get the offset
+correction from the code as `(2 code - 63) trim_unit`, where `trim_unit = Iu/gm_in` is half a code
+step.
+
+| block | equations in the model |
+|---|---|
+| error amplifier | `i = i_up tanh(gm_in d / i_up)` for d > 0 (`i_down` for d < 0), `d = VREF + vos + (2 code - 63) trim_unit - V(INN)`; output conductance `g_out_vss`, supply transconductance `gm_vin`, soft clamps at `v_out_low` and `VIN - drop_out_high`, `c_vset` on VSET |
+| cal and run | INN is FB in run and VREF in cal; S3 joins AOUT to VSET in run, Mpd pulls VSET down in cal |
+| pass device MP | EKV law `I = 2 n beta Ut^2 ln^2(1 + exp((Vsg - Vt)/(2 n Ut)))`, times `1 + lambda_mp (Vsd - vsd_mp_fit)` |
+| follower MC | the same law in Vsg = VOUT - VSET, capped smoothly at `i_mb` |
+| node X | `i_mpl` in, `i_mb - I_MC` out, `g_x` to VIN, `c_x_vin` and `c_x_vout`, then Cf and RZ parallel CZ to VOUT |
+| current limit | excess `I_MP/sense_ratio - i_threshold` (half the threshold below `v_foldback`), 16 times into X, 12 times out of VSET |
+| divider | `r_top` with `c_top` across it, `r_bottom` with `c_fb` at FB |
+
+The model bench (benches/model.py, command bench `model`) takes every parameter from block runs
+at the same corner, through the netlists signoff hands it (extracted ea, schematic fvf, div and
+lvlshift).
+
+| parameter | block run |
+|---|---|
+| MP's law and `lambda_mp` | top level in run mode, operating points at 300 to 900 uA: Vsg, Id, gm, gds of MP, fitted |
+| MC's law | 800 uA with IBIAS at 0.6 to 1.4 times its value: Vsg, Id, gm of MC, fitted |
+| `i_mb`, `i_mpl`, `v_f` | MN's and MC's currents, the F node |
+| `c_x_vin`, `c_x_vout` | MP's gate capacitances at 800 uA |
+| `c_f`, `c_z`, `r_z`, `sense_ratio` | the devices' values at the corner, MP over MS |
+| amplifier | ea with lvlshift, VSET held: gm_in and c_in at FB from AC, g_out and c_vset from AC on VSET, gm_vin from AC on VIN, i_up and i_down at FB = VREF -+ 0.3 V, trim_unit from codes 63 and 0, the output range from DC sweeps |
+| divider | div alone: resistors from DC, c_top and c_fb from its transfer at 1 MHz |
+
+The bench then runs the model and the transistors on the same load step (400 to 800 uA and back,
+100 ns edges, 10 pF) and prints dev_err_pct, the larger relative error of the undershoot and the
+overshoot.
+
+### Agreement, attempt 1
+
+This is the first recorded attempt at the model_agreement row. The run was `signoff sim
+build/model.toml model --samples 0` on the extracted ea, and every corner met 20 %.
+
+| corner | under, transistors / model (mV) | over, transistors / model (mV) | dev_err_pct |
+|---|---|---|---|
+| tt | 11.15 / 10.39 | 10.10 / 9.14 | 9.5 |
+| ss_hot | 20.39 / 18.75 | 19.80 / 18.34 | 8.0 |
+| ss_cold | 11.59 / 11.00 | 10.78 / 10.16 | 5.7 |
+| ff_cold | 6.61 / 6.13 | 5.85 / 4.96 | 15.2 |
+
+The model reads low on both edges at every corner. Node X carries only MP's gate capacitance in
+the model, but the transistors add MPL's, MN's and MI's drains, MS's gate and RZ's body. The
+deviation grows with C_X + Cf, so the model's is smaller. The error is largest at ff_cold, where
+the deviation is smallest and the rail's own pole matters most.
+
+### Second circuit fault
+
+The fault mb_half_units (tests/faults/mb_half_units.patch) leaves MB with five of its ten bias
+units. The undershoot at ss_hot rises from 20.4 mV to 82.0 mV (45.6 mV at tt), so deviation_under
+fails (`signoff sim signoff/ldo.toml loadstep --corner ss_hot,tt` on a patched copy). The model
+bench sees the slip in the figures it extracts (`signoff sim signoff/ldo.toml model --corner
+tt,ss_hot` on the same copy).
+
+| figure | tt, design | tt, fault | ss_hot, fault |
+|---|---|---|---|
+| i_mc_ua (MC's current) | 28.2 | 3.81 | 3.19 |
+| gm_mc_us (MC's gm) | 232 | 61.5 | 42.2 |
+| dev_err_pct | 9.5 | 9.5 | no value, MC's law fit fails near cut-off |
+
 ## Failures met, cause and fix
 
 Each note below is a failure seen in a simulation or a test of this project, with its cause and the
@@ -944,3 +1011,12 @@ ea.
     800 uA reads DC loop gains of 77.3 dB (global) and 71.4 dB (local) and margins within 0.2 deg of
     the 400 uA run, whose operating point converges directly. The cause is not isolated yet (the new
     current-limit mirror idles its diode nodes near zero current), so the note stands open.
+
+### Model (models/ilmfastrail.va, benches/model.py)
+
+30. **MP's law missed its points by 5.8 %** when fitted over 200 to 1000 uA, because the mobility
+    falls at the high end. The fit now takes 300 to 900 uA, and it fails the bench above 8 %.
+31. **The amplifier's extraction deck took 8.5 minutes** at tt. Its DC sweeps of VSET in 5 mV steps
+    needed dynamic gmin stepping at every point. The sweeps now step 50 mV, and the deck takes 12 s.
+32. **A `>` in an ngspice control line is an output redirect**, so the residual deck's SAR
+    decisions failed with "ambiguous output redirect". The comparisons use `gt`.
