@@ -286,8 +286,19 @@ This figure is made by `make noise` and is added here when that record has run.
 
 ### Calibration residual
 
-This histogram is made by `make residual` (the model's calibration residual over many mismatch
-draws) and is added here when that record has run.
+`make residual` runs the SAR search on the model over 1000 dies at tt and reads the output at
+800 uA after trim. Each model die draws its input offset, trim unit and divider ratio from normal
+distributions whose means and spreads were measured on 16 mismatch dies of the transistors
+(extracted ea) by the model bench's block runs. The record is doc/residual.md.
+
+![calibration residual](residual.png)
+
+| input offset sigma | trim unit, mean and sigma | residual sigma | worst residual | outside 3.30 V +- 25 mV |
+|---|---|---|---|---|
+| 3.02 mV | 0.263 mV, 0.033 mV | 1.68 mV | -6.73 mV | 0 of 1000 |
+
+The divider's ratio (sigma 174 ppm, about 1.6 mV at the output) is the largest part of the
+residual, because the calibration does not see the divider.
 
 ### Layout of the error amplifier
 
