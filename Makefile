@@ -8,6 +8,11 @@
 #               results recorded by hand in doc/crossings.md. It exits non-zero as things stand:
 #               --corner also holds the rows stated at tt alone to the crossings, and ea_current
 #               (a 32 uA tt budget) reads 34.1 uA at ff_hot_lowv; see doc/crossings.md.
+#   make drift  calibrate each mismatch die at -40 C and at 125 C, run it at the other end (outside CI),
+#               recorded in doc/drift.md by benches/drift.py (DIES dies, 16 by default: about 25 min
+#               at JOBS=2)
+#   make noise  .noise estimate of the output noise in run mode at the four corners (outside CI),
+#               recorded in doc/noise.md and doc/noise.png by benches/noise.py
 # Every simulation runs one ngspice thread; signoff spreads runs over the cores (-j).
 
 PYTHON ?= python3
@@ -17,7 +22,7 @@ VVP := build/rtl/sar_trim_cosim.vvp
 RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
-.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean
+.PHONY: all rtl whole-tt test pytest signoff sizing crossings drift noise gds clean
 
 all: doc/whole_tt.png
 
@@ -57,6 +62,21 @@ crossings: $(VVP) gds
 	signoff sim build/crossings.toml loadstep loop ripple line untrimmed ea lvlshift whole seq short \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) > build/crossings.log; \
 		status=$$?; cat build/crossings.log; exit $$status
+
+DIES ?= 16
+
+drift: $(VVP) gds
+	mkdir -p build
+	cat signoff/ldo.toml benches/drift.toml > build/drift.toml
+	$(PYTHON) benches/drift.py --config build/drift.toml --dies $(DIES) -j $(JOBS) --out build/drift --doc doc/drift.md
+
+NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+noise: gds
+	mkdir -p build
+	cat signoff/ldo.toml benches/noise.toml > build/noise.toml
+	$(PYTHON) benches/noise.py record --config build/noise.toml --corners $(NOISE_CORNERS) -j $(JOBS) \
+		--out build/noise/run --doc doc/noise.md --plot doc/noise.png
 
 clean:
 	rm -rf build
