@@ -7,7 +7,7 @@ VVP := build/rtl/sar_trim_cosim.vvp
 RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
-.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean psrr residual
+.PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean psrr residual drift noise
 
 # main job: the whole bench at tt and its plot
 all: doc/whole_tt.png
@@ -69,6 +69,22 @@ datasheet: gds
 	$(PYTHON) doc/datasheet_curves.py $(DATASHEET_RUNS).curve_loadstep/spec/curve_loadstep \
 		$(DATASHEET_RUNS).curve_loop/spec/curve_loop doc
 	$(PYTHON) doc/datasheet_table.py $(SIGNOFF_VALUES) doc/datasheet.md
+
+# transistor records, outside CI
+DIES ?= 16
+
+drift: $(VVP) gds
+	mkdir -p build
+	cat signoff/ldo.toml benches/drift.toml > build/drift.toml
+	$(PYTHON) benches/drift.py --config build/drift.toml --dies $(DIES) -j $(JOBS) --out build/drift --doc doc/drift.md
+
+NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+noise: gds
+	mkdir -p build
+	cat signoff/ldo.toml benches/noise.toml > build/noise.toml
+	$(PYTHON) benches/noise.py record --config build/noise.toml --corners $(NOISE_CORNERS) -j $(JOBS) \
+		--out build/noise/run --doc doc/noise.md --plot doc/noise.png
 
 clean:
 	rm -rf build
