@@ -33,8 +33,8 @@ Review of the plan
      - high
      - Unit current from a replica pair unbalanced by VREF/73 from a res_high_po divider, so the
        step is a fixed voltage.
-     - ea bench at every corner (ea_trim_step, ea_trim_range_*, ea_trim_cover over 8 samples). The
-       drift record (calibrate at -40 C, run at 125 C) is pending.
+     - ea bench at every corner (ea_trim_step, ea_trim_range_*, ea_trim_cover over 8 samples). make drift (doc/drift.md):
+       16 dies calibrated at one end and run at the other, worst -7.77 mV.
    * - DR3
      - Start-up figures counted the bench's own load edges (t_start 30 to 85 us).
      - medium

@@ -282,7 +282,30 @@ global crossover the rejection falls with the local loop's gain, and near 10 MHz
 
 ### Output noise density
 
-This figure is made by `make noise` and is added here when that record has run.
+`make noise` estimates the output noise from ngspice's `.noise` analysis of the transistors (extracted
+ea) in run mode at 800 uA and 10 pF, nominal devices. The logic is static in run mode. It is an
+estimate from `.noise` (ngspice has no periodic noise analysis), and VREF and IBIAS are taken as
+noiseless. The record is doc/noise.md.
+
+![output noise density](noise.png)
+
+| corner | 1 kHz | 100 kHz | 1 MHz | 10 Hz to 1 MHz | poly resistors' share |
+|---|---|---|---|---|---|
+| tt | 533 nV/rtHz | 148 nV/rtHz | 103 nV/rtHz | 134.8 uV rms | 41.4 % |
+| ss_hot | 586 nV/rtHz | 187 nV/rtHz | 108 nV/rtHz | 158.7 uV rms | 39.1 % |
+| ss_cold | 503 nV/rtHz | 136 nV/rtHz | 87 nV/rtHz | 121.3 uV rms | 40.6 % |
+| ff_cold | 488 nV/rtHz | 118 nV/rtHz | 90 nV/rtHz | 111.4 uV rms | 43.8 % |
+
+Below about 10 kHz the error amplifier's flicker noise dominates. The feedback divider gives almost
+all of the resistors' share. The kit gives the fully-on 5 V NMOS switch S1 a negative thermal noise,
+so the figures read low by up to 3.2 % in rms (ff_cold). doc/noise.md gives both values.
+
+### Trim drift over temperature
+
+`make drift` calibrates 16 mismatch dies of the transistors (extracted ea) at -40 C and at 125 C
+with the logic, then runs each code at the other end on the same die. Every die stays inside
+3.30 V +- 25 mV. The worst error is -7.77 mV (calibrated at 125 C, run at -40 C), and the code moves
+by at most two steps. The record is doc/drift.md.
 
 ### Calibration residual
 
