@@ -49,7 +49,7 @@ same die at every corner. "Worst" is the worst value over the corners and dies.
 | quiescent current, load excluded | <= 130 uA at tt | 106.6 uA | tt | whole |
 | logic bench failures / unknowns after reset | 0 / 0 | 0 / 0 | Icarus | sar |
 | flow: setup / hold slack, route violations | >= 0 / >= 0 / 0 | 5.68 / 0.25 ns, 0 | ss and ff Liberty, 5% derate | flow |
-| model against transistors | <= 20 % | not built (pending) | - | model |
+| model against transistors, load-step deviation (model_agreement) | <= 20 % | 15.2 % (tt 9.5 %) | ff_cold | model |
 | stretch: deviation 20 mV | printed | 20.4 mV, not met | ss_hot | loadstep |
 | stretch: rejection 32 dB | printed | 56.5 dB, met | ss_hot | ripple |
 
@@ -109,15 +109,33 @@ one short column beside the mirror (5.0 fF of extracted coupling).
 
 Other targets: `make rtl` (build/rtl/sar_trim_cosim.vvp), `make gds` (build/gds/ea.gds), `make
 sizing` (gm/ID, ID/W, gm/gds and fT tables of both 5 V devices at the four corners, and the level
-shifter's delay against load, in build/sizing/), `make crossings` (doc/crossings.md).
+shifter's delay against load, in build/sizing/), `make crossings` (doc/crossings.md), and the
+records outside CI, `make psrr`, `make residual`, `make drift`, `make noise` and `make datasheet`.
+
+## Model and records
+
+models/ilmfastrail.va is a Verilog-A model of the whole regulator, compiled by OpenVAF, whose
+inputs include the trim bits and the input offset. The model bench (benches/model.py) takes its
+parameters from block runs of the extracted ea and the schematic fvf and div at each corner, then
+runs the model and the transistors on the same load step. Its equations and extraction are in
+doc/design-notes.md (the behavioural model). The records below run outside CI, and each page names
+the command that made it.
+
+| record | source | result |
+|---|---|---|
+| [doc/psrr.md](doc/psrr.md), `make psrr` | model, 1 Hz to 10 MHz, with transistor points | 57.5 dB at 100 kHz at ss_hot (transistors 56.5 dB) |
+| [doc/residual.md](doc/residual.md), `make residual` | model, 1000 dies, spreads from 16 transistor dies | sigma 1.68 mV, worst -6.73 mV, none outside 25 mV |
+| [doc/drift.md](doc/drift.md), `make drift` | transistors, 16 dies, calibrated at -40 C and run at 125 C, and the reverse | worst -7.77 mV |
+| [doc/noise.md](doc/noise.md), `make noise` | transistors, `.noise` estimate, 800 uA | 111 to 159 uV rms over 10 Hz to 1 MHz, poly resistors 39 to 44 % |
 
 ## Sign-off
 
 The project needs the machine's `signoff` command (see `signoff help`). It is the project's
 sign-off, and the project writes no check of its own for what it checks. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
-signoff/pending, the list of open items that CI prints. signoff/ldo.toml ends in SIGNOFF OPEN (the
-model row is open) and signoff/ea.toml in SIGNOFF PASS.
+signoff/pending, the list of open items that CI prints. Both signoff/ldo.toml and
+signoff/ea.toml end in SIGNOFF PASS, with every planted fault caught. signoff/pending holds only the
+power-good block, which is not built yet.
 
 CI wall time: .ci/run on a clean clone with an empty HOME took 512 s and 558 s in two runs on 8 cores (pytest, the GDS, and
 the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults; .ci/run prints
@@ -170,11 +188,13 @@ recorded in doc/crossings.md.
 - rtl/: sar_trim.sv, its d_cosim wrapper (with the bench-only wake pins) and sar_trim_io.spice (the
   logic with the kit's hd cells where it meets the analog). tb/: the logic's Icarus bench. flow/:
   the kit's ORFS flow on sar_trim.
-- benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple, line, loop, short, seq, ea,
-  lvlshift), the start-up measurement (startup.py) and the device stress scan (stress.py).
+- models/: the Verilog-A model. benches/: plain ngspice decks (whole, untrimmed, loadstep, ripple,
+  line, loop, short, seq, ea, lvlshift), the model bench (model.py), the start-up measurement
+  (startup.py), the device stress scan (stress.py), and the records' decks and scripts (records.py,
+  plot_records.py, drift.py, noise.py, trimmed.sp, noise.sp, the curve decks).
   sizing/: gm/ID and delay tables.
 - tests/: pytest, tests/cases/ (the co-simulation deck), tests/faults/ (planted faults, each a patch
-  that signoff applies to a copy: cf_undersized and the two logic faults in signoff/ldo.toml, the
+  that signoff applies to a copy: cf_undersized, mb_half_units and the two logic faults in signoff/ldo.toml, the
   layout's ea_layout_cg_column_unjoined in signoff/ea.toml).
 - doc/: design notes (failures, cause and fix, device stress, comparator settling), overload.md
   (the current limit, the anti-windup and the light-load fix), design_review.rst (every case raised

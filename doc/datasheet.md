@@ -212,7 +212,7 @@ Netlist: "ea extracted" means the extracted layout of ea (capacitance only) with
 
 | parameter | conditions | min | typ | max | unit | limit | bench | netlist |
 |---|---|---|---|---|---|---|---|---|
-| model agreement | load-step deviation, worse edge | not run | not run | not run | % | <= 20 | model | model against transistors |
+| model agreement | load-step deviation, worse edge | 5.6999 (ss_cold) | 9.4602 | 15.175 (ff_cold) | % | <= 20 | model | model against transistors |
 
 <!-- end of generated electrical table -->
 
