@@ -1,8 +1,4 @@
-* curve_loadstep: VOUT over a {ilo} <-> {ihi} (400 <-> 800 uA) load step with 100 ns edges on {cl} (10 pF), code 100000, run mode, for the datasheet
-*
-* The load bench's stimulus and windows (rising edge at 5 us, falling at 15 us, stop at 25 us), with a
-* 0 V source VLS in series with the load so that the load current is saved. Record only: its figures
-* hold no row. Writes curve_loadstep.txt (wrdata: t, v(vout), t, i(vls)).
+* curve_loadstep: datasheet load step
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p ilo=400u ihi=800u
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc

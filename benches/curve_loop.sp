@@ -1,9 +1,4 @@
-* curve_loop: loop gain and phase of the global and the local loop at {iload} and {cl}, run mode, code 100000, for the datasheet
-*
-* The same double injection at the same probes as the loop bench (VPG at FB, VLP at MP's gate in fvf):
-* Tv = -v(x)/v(y) with the probe's voltage on, ix = i(probe) with the current injector on, iy = 1 - ix,
-* T = (Tv ix - iy)/(Tv iy + ix + 2 iy). Record only: its figures hold no row.
-* Writes curve_global.txt and curve_local.txt (wrdata: f, |T| in dB, f, phase of T in deg, unwrapped).
+* curve_loop: datasheet loop gain and phase
 .param vdd=5 vlogic=1.8 ibias=5u iload=800u cl=10p
 .include ../cells/ilmfastrail.spice
 .include run_mode.inc
