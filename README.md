@@ -137,10 +137,10 @@ signoff/pending, the list of open items that CI prints. Both signoff/ldo.toml an
 signoff/ea.toml end in SIGNOFF PASS, with every planted fault caught. signoff/pending holds only the
 power-good block, which is not built yet.
 
-CI wall time: .ci/run on a clean clone with an empty HOME took 694 s on 8 cores (pytest, the GDS,
-and the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults, the model
+CI wall time: .ci/run on a clean clone with an empty HOME took 694 s and 732 s in two runs on 8
+cores (pytest, the GDS, and the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults, the model
 bench included; .ci/run prints its own time on its last line). The spec check of signoff/ldo.toml
-took 620 s of it.
+took 620 s and 658 s of them.
 
 Mismatch die k is the same die in the whole and the untrimmed benches, because the regulator is the
 first instance of both decks. Both print fvf's MC threshold shift (dvt_mc_mv), and the eight tt dies
