@@ -3,8 +3,8 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VVP := build/rtl/sar_trim_cosim.vvp
-RTL := rtl/sar_trim_cosim.sv rtl/sar_trim.sv
+VVP := build/rtl/ctrl_cosim.vvp
+RTL := rtl/ctrl_cosim.sv rtl/ctrl.sv rtl/sar_trim.sv
 WHOLE_TT := build/signoff/ldo.sim.whole/spec/whole/tt
 
 .PHONY: all rtl whole-tt test pytest signoff sizing crossings gds clean psrr residual drift noise

@@ -1,10 +1,10 @@
-# sar_trim flow configuration
-export DESIGN_NAME        = sar_trim
-export DESIGN_NICKNAME    = sar_trim
+# ctrl flow configuration
+export DESIGN_NAME        = ctrl
+export DESIGN_NICKNAME    = ctrl
 export PLATFORM           = sky130hd
 
 export SAR_ROOT          := $(abspath $(dir $(DESIGN_CONFIG))/..)
-export VERILOG_FILES      = $(SAR_ROOT)/rtl/sar_trim.sv
+export VERILOG_FILES      = $(SAR_ROOT)/rtl/ctrl.sv $(SAR_ROOT)/rtl/sar_trim.sv
 export SDC_FILE           = $(SAR_ROOT)/flow/constraint.sdc
 export SAR_SDC            = $(SAR_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang

@@ -1,4 +1,4 @@
-"""Flow figures of sar_trim (usage: python3 flow/flow_figures.py SLACK_LOG ROUTE_JSON)."""
+"""Flow figures of ctrl (usage: python3 flow/flow_figures.py SLACK_LOG ROUTE_JSON)."""
 import json
 import math
 import re

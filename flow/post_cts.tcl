@@ -1,4 +1,4 @@
-# sar_trim repair after the clock tree
+# ctrl repair after the clock tree
 # read the SDC again with the tree built, so that clocks are propagated
 set ::clock_tree_built 1
 source $::env(SAR_SDC)

@@ -1,9 +1,9 @@
 #!/bin/bash
-# sar_trim flow and timing read-back
+# ctrl flow and timing read-back
 set -u -o pipefail
 root=$(pwd)
 work=$root/build/flow
-out=$work/results/sky130hd/sar_trim/base
+out=$work/results/sky130hd/ctrl/base
 rm -rf "$work"
 mkdir -p "$work" || exit 1
 
@@ -36,4 +36,4 @@ SLOW_LIB_FILES=$(lib_files SLOW) FAST_LIB_FILES=$(lib_files FAST) \
 
 # print the figures
 python3 "$root/flow/flow_figures.py" "$work/slack.log" \
-    "$work/logs/sky130hd/sar_trim/base/5_2_route.json" || exit 1
+    "$work/logs/sky130hd/ctrl/base/5_2_route.json" || exit 1

@@ -1,4 +1,4 @@
-# sar_trim worst slacks
+# ctrl worst slacks
 # inputs from run_flow.sh: SAR_ODB, SAR_SPEF, SAR_SDC, SLOW_LIB_FILES, FAST_LIB_FILES
 define_corners slow fast
 foreach corner {slow fast} {

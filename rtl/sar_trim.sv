@@ -6,36 +6,37 @@ module sar_trim #(
     parameter logic KEEP_IF = 1'b0  // 0 for the ea's DAC
 ) (
     input  logic       clk,
-    input  logic       en,
+    input  logic       rst_n,       // synchronized release
+    input  logic       arm,         // load the reset state at this edge
+    input  logic       go,          // EN and VINOK each seen high twice
     input  logic       cmp,         // 1: AOUT above the trip
     output logic [5:0] trim,
     output logic [5:0] trim_n,
-    output logic       cal,
-    output logic       done
+    output logic       done,
+    output logic       last         // bit 0 on trial: DONE rises at this edge unless re-armed
 );
 
-    logic       en_s1, en_s2;       // EN at the last edge and the one before
     logic [5:0] mask;               // bit on trial, one-hot
     logic       keep;
 
-    wire en_low  = ~en_s1 & ~en_s2;
-    wire en_high =  en_s1 &  en_s2;
     wire started = ~mask[5];        // bit 5 decided
 
     // decision rule
     assign keep = (cmp == KEEP_IF);
 
-    // EN acts only through two equal samples, never as an asynchronous reset, so that a runt
-    // shorter than a period changes nothing. No register has an initial value.
-    always_ff @(posedge clk) begin
-        en_s1 <= en;
-        en_s2 <= en_s1;
-        if (en_low) begin
+    // Once started, the search runs on without go, so that a runt on EN shorter than a period
+    // changes nothing. No register has an initial value.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mask <= 6'b100000;
+            trim <= 6'b100000;
+            done <= 1'b0;
+        end else if (arm) begin
             // load the reset state
             mask <= 6'b100000;
             trim <= 6'b100000;
             done <= 1'b0;
-        end else if (mask != 6'b000000 && (en_high || started)) begin
+        end else if (mask != 6'b000000 && (go || started)) begin
             // decide the bit on trial, then try the next
             trim <= (keep ? trim : (trim & ~mask)) | (mask >> 1);
             mask <= mask >> 1;
@@ -45,6 +46,6 @@ module sar_trim #(
     end
 
     assign trim_n = ~trim;
-    assign cal    = ~done;
+    assign last   = (mask == 6'b000001);
 
 endmodule

@@ -1,11 +1,11 @@
 #!/bin/bash
-# sar_trim bench in Icarus
+# ctrl bench in Icarus
 set -u -o pipefail
 out=build/logic/tb
 mkdir -p "$out" || exit 1
 rm -f "$out/sar_tb.vvp" "$out/sar_tb.log"
 # build and run the bench
-if ! iverilog -g2012 -Wall -o "$out/sar_tb.vvp" tb/sar_tb.sv rtl/sar_trim.sv > "$out/build.log" 2>&1; then
+if ! iverilog -g2012 -Wall -o "$out/sar_tb.vvp" tb/sar_tb.sv rtl/ctrl.sv rtl/sar_trim.sv > "$out/build.log" 2>&1; then
     echo "run_sar: iverilog failed, see $out/build.log" >&2
     exit 1
 fi

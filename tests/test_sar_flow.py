@@ -1,4 +1,4 @@
-"""Tests of flow/flow_figures.py, the parser that reads the sar_trim flow's slacks and violations."""
+"""Tests of flow/flow_figures.py, the parser that reads the ctrl flow's slacks and violations."""
 import json
 import pathlib
 import sys
