@@ -15,7 +15,7 @@ from startup import read_wrdata  # noqa: E402
 
 def main(folder, out):
     folder = Path(folder)
-    t, vout, done, iload, cal, en = read_wrdata(folder / "whole.txt", 5)
+    t, vout, done, iload, cal, en, pgood = read_wrdata(folder / "whole.txt", 6)
     log = (folder / "run.log").read_text(errors="replace")
     code = re.search(r"(?m)^code\s*=\s*(\S+)", log)
     us = t * 1e6
@@ -29,8 +29,9 @@ def main(folder, out):
     mid.plot(us, en, label="EN", color="C1")
     mid.plot(us, cal, label="CAL", color="C3")
     mid.plot(us, done, label="DONE", color="C4", linestyle="--")
+    mid.plot(us, pgood, label="PGOOD", color="C2", linestyle=":")
     mid.set_ylabel("logic (V)")
-    mid.legend(loc="center left", fontsize=8, ncol=3)
+    mid.legend(loc="center left", fontsize=8, ncol=4)
     bottom.plot(us, iload * 1e6, color="C5")
     bottom.set_ylabel("load (uA)")
     bottom.set_xlabel("time (us)")

@@ -9,26 +9,27 @@
 .param t18={vinfirst ? 100u : 1n}
 .param enhigh={(sequence == 2) || (sequence == 5) ? 1 : 0}
 .include ../cells/ilmfastrail.spice
-.include ../rtl/sar_trim_io.spice
+.include ../rtl/ctrl_io.spice
 
 * logic with the wake pins driven
-.subckt sar_trim_woken VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE WAKE WC5 WC4 WC3 WC2 WC1 WC0
-XPINS VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
-+ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
-+ sar_trim_pins
-AWAKE [WAKE WC5 WC4 WC3 WC2 WC1 WC0] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] sar_wake
-.model sar_wake adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
-ASAR [clk_d en_d cmp_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
-+ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d] sar_logic
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"] delay=0.4n
-.ends sar_trim_woken
+.subckt ctrl_woken VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD WAKE WC5 WC4 WC3 WC2 WC1 WC0
+XPINS VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD
++ clk_d en_d cmp_d vinok_d railok_d porb_d
++ t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d pgood_d
++ ctrl_pins
+AWAKE [WAKE WC5 WC4 WC3 WC2 WC1 WC0] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] ctrl_wake
+.model ctrl_wake adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
+ACTRL [clk_d en_d cmp_d vinok_d railok_d porb_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
++ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d pgood_d] ctrl_logic
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=0.4n
+.ends ctrl_woken
 
 XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
-XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done wake wc5 wc4 wc3 wc2 wc1 wc0 sar_trim_woken
+XSAR vdd18 0 clk en cmp vinok railok porb trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done pgood wake wc5 wc4 wc3 wc2 wc1 wc0 ctrl_woken
 
 * wake request, a bench setting valid from time 0
 VWAKE wake 0 {wakeup > 0 ? vlogic : 0}
@@ -44,6 +45,10 @@ VVIN vin_s 0 pwl(0 0 {tvin} 0 {tvin+trise} {vdd})
 RVIN vin_s vin 1
 VV18 v18_s 0 pwl(0 0 {t18} 0 {t18+1u} {vlogic})
 RV18 v18_s vdd18 1
+* supervisor flags tied to VDD18 until the supervisor drives them
+RVOK vdd18 vinok 1
+RROK vdd18 railok 1
+RPOR vdd18 porb 1
 VREF vref_s 0 pwl(0 0 {t18} 0 {t18+1u} 1.2)
 RREF vref_s vref 1k
 IBIAS vin ibias pwl(0 0 {t18} 0 {t18+1u} {ibias})

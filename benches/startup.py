@@ -116,7 +116,7 @@ def _checked(t, v):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
-    t, vout, done, iload, _cal, _en = read_wrdata(os.path.join(folder, "whole.txt"), 5)
+    t, vout, done, iload, _cal, _en, _pgood = read_wrdata(os.path.join(folder, "whole.txt"), 6)
     t_start, peak, final, t_done, t_edge = startup(t, vout, done, iload, level)
     # Print nan for a rail that never settles in the window, so that it is judged unmeasured.
     print(f"t_start_us = {'nan' if t_start is None else f'{1e6 * t_start:.4f}'}")

@@ -2,19 +2,23 @@
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .param ten=25u tl1={ten+110u} tl2={ten+125u} tstop={ten+140u}
 .include ../cells/ilmfastrail.spice
-.include ../rtl/sar_trim_io.spice
+.include ../rtl/ctrl_io.spice
 
 * Place the regulator first, so that mismatch sample k draws the same die as in untrimmed.
 XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
-XSAR vdd18 0 clk en cmp trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done sar_trim_io
+XSAR vdd18 0 clk en cmp vinok railok porb trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done pgood ctrl_io
 
 * supplies and references
 VVIN vin_s 0 pwl(0 0 1u {vdd})
 RVIN vin_s vin 1
 VV18 v18_s 0 pwl(0 0 1u {vlogic})
 RV18 v18_s vdd18 1
+* supervisor flags tied to VDD18 until the supervisor drives them
+RVOK vdd18 vinok 1
+RROK vdd18 railok 1
+RPOR vdd18 porb 1
 VREF vref_s 0 pwl(0 0 1u 1.2)
 RREF vref_s vref 1k
 IBIAS vin ibias pwl(0 0 1u {ibias})
@@ -57,7 +61,7 @@ run
 let dvt_mc_mv = @m.xdut.xfvf.xmc.msky130_fd_pr__pfet_g5v0d10v5[delvto]*1e3
 print dvt_mc_mv
 * write the waveforms for the post script
-wrdata whole.txt v(vout) v(done) i(vls) v(cal) v(en)
+wrdata whole.txt v(vout) v(done) i(vls) v(cal) v(en) v(pgood)
 quit
 .endc
 .end

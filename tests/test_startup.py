@@ -125,3 +125,26 @@ def test_wrdata_round_trip(tmp_path):
     np.savetxt(path, np.column_stack([t, vout, t, done, t, iload]))
     read = su.read_wrdata(path, 3)
     assert np.allclose(read[1], vout) and np.allclose(read[3], iload)
+
+
+def write_whole(path, columns):
+    t, vout, done, iload = run(exponential(2 * US), step=50e-9)
+    extra = [np.zeros_like(t)] * (columns - 3)
+    np.savetxt(path, np.column_stack([c for y in [vout, done, iload, *extra] for c in (t, y)]))
+
+
+def test_main_reads_the_six_column_file(tmp_path, monkeypatch, capsys):
+    write_whole(tmp_path / "whole.txt", 6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", str(LEVEL))
+    su.main()
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["t_start_us"]) == pytest.approx(2 * math.log(2.1 / 0.025), rel=0.02)
+    assert out["startup_settled"] == "1"
+
+
+def test_main_refuses_the_five_column_file(tmp_path, monkeypatch):
+    write_whole(tmp_path / "whole.txt", 5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(su.MeasureError):
+        su.main()
