@@ -1,70 +1,0 @@
-* sar_trim_io: SAR logic and its pin cells
-.subckt sar_trim_io VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
-XPINS VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
-+ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
-+ sar_trim_pins
-* wake pins tied low, no preload
-AWAKE [VSS VSS VSS VSS VSS VSS VSS] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] sar_tie
-.model sar_tie adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-ASAR [clk_d en_d cmp_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
-+ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d] sar_logic
-* model built by make rtl, delay ~ a dfxtp_1's clock-to-Q into a buffer at tt
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim_cosim.vvp"] delay=0.4n
-.ends sar_trim_io
-
-* sar_trim_pins: kit cells and bridges around the logic
-* The last 17 ports are the logic's digital pins, so that a bench can drive the wake pins.
-.subckt sar_trim_pins VDD18 VSS CLK EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE
-+ clk_d en_d cmp_d t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d
-
-* input buffers
-* kit pin order: A VGND VNB VPB VPWR X
-XBCLK CLK VSS VSS VDD18 VDD18 clk_b sky130_fd_sc_hd__buf_1
-XBEN  EN  VSS VSS VDD18 VDD18 en_b  sky130_fd_sc_hd__buf_1
-XBCMP CMP VSS VSS VDD18 VDD18 cmp_b sky130_fd_sc_hd__buf_1
-* input bridges, 20 ps of event latency
-* Use one threshold at vlogic/2, with no unknown band, so that a 5 ns edge can't give the
-* Verilog a 0 -> x -> 1 double edge.
-AIN [clk_b en_b cmp_b] [clk_d en_d cmp_d] sar_in
-.model sar_in adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
-
-* output bridges, vlogic/2 while unknown
-* The bridges' 0.2 ns edges only feed the buffers, which set the pins' real edges.
-AOB [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d]
-+ [t5_a t4_a t3_a t2_a t1_a t0_a tb5_a tb4_a tb3_a tb2_a tb1_a tb0_a cal_a] sar_out
-ADONE [done_d] [DONE] sar_out
-.model sar_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=0.2n t_fall=0.2n
-* output buffers, buf_2 for a switch gate and its wire
-XOT0  t0_a  VSS VSS VDD18 VDD18 TRIM0  sky130_fd_sc_hd__buf_2
-XOT1  t1_a  VSS VSS VDD18 VDD18 TRIM1  sky130_fd_sc_hd__buf_2
-XOT2  t2_a  VSS VSS VDD18 VDD18 TRIM2  sky130_fd_sc_hd__buf_2
-XOT3  t3_a  VSS VSS VDD18 VDD18 TRIM3  sky130_fd_sc_hd__buf_2
-XOT4  t4_a  VSS VSS VDD18 VDD18 TRIM4  sky130_fd_sc_hd__buf_2
-XOT5  t5_a  VSS VSS VDD18 VDD18 TRIM5  sky130_fd_sc_hd__buf_2
-XOTB0 tb0_a VSS VSS VDD18 VDD18 TRIMB0 sky130_fd_sc_hd__buf_2
-XOTB1 tb1_a VSS VSS VDD18 VDD18 TRIMB1 sky130_fd_sc_hd__buf_2
-XOTB2 tb2_a VSS VSS VDD18 VDD18 TRIMB2 sky130_fd_sc_hd__buf_2
-XOTB3 tb3_a VSS VSS VDD18 VDD18 TRIMB3 sky130_fd_sc_hd__buf_2
-XOTB4 tb4_a VSS VSS VDD18 VDD18 TRIMB4 sky130_fd_sc_hd__buf_2
-XOTB5 tb5_a VSS VSS VDD18 VDD18 TRIMB5 sky130_fd_sc_hd__buf_2
-XOCAL cal_a VSS VSS VDD18 VDD18 CAL    sky130_fd_sc_hd__buf_2
-
-* estimated wire loads, ~20 um a pin
-CWCMP CMP    VSS 3f
-CWT0  TRIM0  VSS 3f
-CWT1  TRIM1  VSS 3f
-CWT2  TRIM2  VSS 3f
-CWT3  TRIM3  VSS 3f
-CWT4  TRIM4  VSS 3f
-CWT5  TRIM5  VSS 3f
-CWB0  TRIMB0 VSS 3f
-CWB1  TRIMB1 VSS 3f
-CWB2  TRIMB2 VSS 3f
-CWB3  TRIMB3 VSS 3f
-CWB4  TRIMB4 VSS 3f
-CWB5  TRIMB5 VSS 3f
-CWCAL CAL    VSS 3f
-.ends sar_trim_pins
