@@ -73,6 +73,8 @@ module ctrl #(
     wire done_next = ~arm & (done | last);
 
     // run the rail after DONE while VINOK is good, else hold CAL (lockout keeps the code)
+    // CAL comes straight from this flop, so that it can't glitch when DONE and the VINOK samples
+    // change at one edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             run <= 1'b0;
