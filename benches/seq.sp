@@ -32,6 +32,7 @@ XSAR vdd18 0 clk en cmp vinok railok porb trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done pgood wake wc5 wc4 wc3 wc2 wc1 wc0 ctrl_woken
 
 * wake request, a bench setting valid from time 0
+* The logic takes it only if PORB reads high at 1 ns, which it can't while PORB follows VDD18.
 VWAKE wake 0 {wakeup > 0 ? vlogic : 0}
 VWC5 wc5 0 {wakeup == 1 ? vlogic : 0}
 VWC4 wc4 0 {wakeup == 1 ? vlogic : 0}
