@@ -100,6 +100,10 @@ def seq_figures(t, columns, level):
         figures["vref_at_porb_v"] = min(value_at(t, w["vref"], e) for e in porb_edges)
     done_edges = rises(t, w["done"], level)
     figures["done_rises"] = len(done_edges)
+    # longest DONE low after the first DONE, the sign of a new calibration
+    after = t >= done_edges[0] if done_edges else np.zeros_like(t, dtype=bool)
+    low = after & (w["done"] < level / 2)
+    figures["done_low_us"] = max((1e6 * (b - a) for a, b in spans(t, low)), default=0.0)
     return figures
 
 

@@ -116,7 +116,7 @@ def _checked(t, v):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
-    t, vout, done, iload, _cal, _en, _pgood = read_wrdata(os.path.join(folder, "whole.txt"), 6)
+    t, vout, done, iload, _cal, en, pgood = read_wrdata(os.path.join(folder, "whole.txt"), 6)
     t_start, peak, final, t_done, t_edge = startup(t, vout, done, iload, level)
     # Print nan for a rail that never settles in the window, so that it is judged unmeasured.
     print(f"t_start_us = {'nan' if t_start is None else f'{1e6 * t_start:.4f}'}")
@@ -125,10 +125,18 @@ def main():
     print(f"startup_final_v = {final:.5f}")
     print(f"startup_window_us = {1e6 * (t_edge - t_done):.3f}")
 
+    # power good
+    import pgood as power_good
+    t_pgood, v_pgood, bad = power_good.whole_figures(t, vout, en, pgood, level)
+    print(f"en_to_pgood_us = {1e6 * t_pgood:.3f}")
+    print(f"vout_pgood_v = {v_pgood:.5f}")
+    print(f"pgood_bad = {bad}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    # A MeasureError of pgood's own copy of this module is a ValueError too.
+    except ValueError as error:
         print(f"Error: {error}")
         sys.exit(1)

@@ -6,7 +6,7 @@
 
 * regulator first, so that mismatch sample k draws the same die as in the whole bench
 XDUT vin 0 vout vdd18 vref ibias cmp 0 trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 porb vinok railok ilmfastrail
 CCMP cmp 0 5f
 
 * code from the logic supply's levels, as the logic's buffers would drive it

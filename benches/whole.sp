@@ -1,12 +1,14 @@
 * whole: regulator and logic, power-up to load
 .param vdd=5 vlogic=1.8 ibias=5u cl=10p
 .param ten=25u tl1={ten+110u} tl2={ten+125u} tstop={ten+140u}
+* EN tied to VDD18 (entied = 1) and the clock's first edge (clkph) for the tied case
+.param entied=0 clkph=3u
 .include ../cells/ilmfastrail.spice
 .include ../rtl/ctrl_io.spice
 
 * Place the regulator first, so that mismatch sample k draws the same die as in untrimmed.
 XDUT vin 0 vout vdd18 vref ibias cmp cal trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 ilmfastrail
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 porb vinok railok ilmfastrail
 XSAR vdd18 0 clk en cmp vinok railok porb trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 cal done pgood ctrl_io
 
@@ -15,18 +17,15 @@ VVIN vin_s 0 pwl(0 0 1u {vdd})
 RVIN vin_s vin 1
 VV18 v18_s 0 pwl(0 0 1u {vlogic})
 RV18 v18_s vdd18 1
-* supervisor flags tied to VDD18 until the supervisor drives them
-RVOK vdd18 vinok 1
-RROK vdd18 railok 1
-RPOR vdd18 porb 1
 VREF vref_s 0 pwl(0 0 1u 1.2)
 RREF vref_s vref 1k
 IBIAS vin ibias pwl(0 0 1u {ibias})
-VCLK clk_s 0 pulse(0 {vlogic} 3u 5n 5n 4.995u 10u)
+VCLK clk_s 0 pulse(0 {vlogic} {clkph} 5n 5n 4.995u 10u)
 RCLK clk_s clk 50
-* EN after the third CLK edge
+* EN after the third CLK edge, or tied to VDD18
 VEN en_s 0 pwl(0 0 {ten} 0 {ten+5n} {vlogic})
-REN en_s en 50
+REN en_s en {entied ? 1g : 50}
+RENT vdd18 en {entied ? 50 : 1g}
 
 * rail and load, VLS reads the load current
 CL vout 0 {cl}

@@ -149,3 +149,14 @@ def test_seq_missing_column_fails():
     del columns["vref"]
     with pytest.raises(MeasureError):
         pg.seq_figures(T, columns, LEVEL)
+
+
+def test_seq_recalibration_span():
+    print("DONE low for 85 us after its first rise, then a 1 us dip: the longer is kept")
+    done = np.where(((T > 100 * US) & (T < 185 * US)) | ((T > 190 * US) & (T < 191 * US)), 0.0,
+                    step(90 * US))
+    assert pg.seq_figures(T, seq_columns(done=done), LEVEL)["done_low_us"] == pytest.approx(85, abs=0.05)
+    done = np.where(((T > 100 * US) & (T < 101 * US)) | ((T > 110 * US) & (T < 195 * US)), 0.0,
+                    step(90 * US))
+    assert pg.seq_figures(T, seq_columns(done=done), LEVEL)["done_low_us"] == pytest.approx(85, abs=0.05)
+    assert pg.seq_figures(T, seq_columns(), LEVEL)["done_low_us"] == 0.0
