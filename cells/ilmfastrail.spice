@@ -4,8 +4,9 @@
 XEA VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV ea
 XFVF VIN VSS IBIAS VSET VOUT fvf
-XDIV VOUT FBD VSS div
+XDIV VOUT FBD RAILLO RAILHI VSS div
 XLS VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV lvlshift
+XSUP VIN VSS VDD18 VREF IBIAS RAILLO RAILHI VINOK RAILOK PORB supervisor
 * global-loop probe, 0 V, FB on the amplifier's side
 VPG FB FBD 0
 * estimated wire capacitance between blocks
