@@ -1,5 +1,5 @@
 * fvf: folded FVF pass stage
-.subckt fvf VIN VSS NB VSET VOUT
+.subckt fvf VIN VSS NB VSET VOUT CALB_HV
 
 * bias PB
 * one NB unit into the PMOS diode
@@ -98,6 +98,11 @@ XMPN NOB GCL VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd
 XMNN NOB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.2 pF holds GCL low on a fast VIN edge
 XCG GCL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* off clamp
+* Hold X at VIN while CALB_HV is low (reset, cal, lockout, VDD18 absent), so MP is off and the
+* divider empties the rail. W/L 4 at the full VIN of drive sinks milliamps, against MN's 30 uA.
+XMOFF X CALB_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire capacitance
 CWX X VSS 20f
