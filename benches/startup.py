@@ -10,6 +10,10 @@ BAND_V = 0.025
 FINAL_SPAN_S = 5e-6
 MIN_WINDOW_S = 20e-6
 LOAD_THRESHOLD_A = 1e-6
+JUMP_LEVEL_V = 0.5
+FLOOR_RATE_V_PER_S = 1e6
+RATE_SPAN_S = 200e-9
+OFF_DELAY_S = 10e-6
 
 
 class MeasureError(ValueError):
@@ -91,6 +95,66 @@ def startup(t, vout, done, iload, logic_level):
     return settle_time(t, vout, t_done, t_edge, final, BAND_V), peak, final, t_done, t_edge
 
 
+def floor_time(t, v, start, stop):
+    """Time and level at which the rail, having jumped to the FVF's floor after start, rises
+    slower than 1 V/us over a 200 ns span for the first time: where the soft-start ramp takes over."""
+    t, v = _checked(t, v)
+    inside = (t >= start) & (t < stop)
+    tw, vw = t[inside], v[inside]
+    if tw.size < 2:
+        raise MeasureError("the window holds fewer than two samples")
+    t_jump = first_rise(tw, vw, JUMP_LEVEL_V)
+    grid = np.arange(t_jump, tw[-1] - RATE_SPAN_S, RATE_SPAN_S / 10)
+    if grid.size == 0:
+        raise MeasureError("the window ends before the rail reaches its floor")
+    rate = (np.interp(grid + RATE_SPAN_S, tw, vw) - np.interp(grid, tw, vw)) / RATE_SPAN_S
+    slow = np.nonzero(rate < FLOOR_RATE_V_PER_S)[0]
+    if slow.size == 0:
+        raise MeasureError("the rail never slows to the soft-start ramp")
+    # Take the end of the first slow span, where the jump is over.
+    t_floor = float(grid[slow[0]] + RATE_SPAN_S)
+    return t_floor, float(np.interp(t_floor, tw, vw))
+
+
+def largest_dip(v):
+    """Largest fall below the running maximum, in the units of v (0 for a rising signal)."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 2:
+        raise MeasureError("a dip needs two samples or more")
+    return float(np.max(np.maximum.accumulate(v) - v))
+
+
+def ramp(t, vout, t_done, t_edge, final):
+    """(floor_v, rise_10_90_s, settle_s, dip_v) of the soft-start ramp inside [DONE, first load edge).
+
+    settle_s runs from leaving the floor to entering final +- 25 mV for good (None if never); the
+    dip is taken from the floor until the rail first reaches final - 25 mV."""
+    t, vout = _checked(t, vout)
+    t_floor, floor = floor_time(t, vout, t_done, t_edge)
+    if not final - floor > 4 * BAND_V:
+        raise MeasureError(f"the floor ({floor:.3f} V) is not below the final value ({final:.3f} V)")
+    after = (t >= t_floor) & (t < t_edge)
+    ta, va = t[after], vout[after]
+    low = floor + 0.1 * (final - floor)
+    high = floor + 0.9 * (final - floor)
+    if va[0] >= low:
+        raise MeasureError("the rail is already past 10 % of its ramp at the floor")
+    rise = first_rise(ta, va, high) - first_rise(ta, va, low)
+    settle = settle_time(t, vout, t_floor, t_edge, final, BAND_V)
+    t_band = first_rise(ta, va, final - BAND_V)
+    dip = largest_dip(va[ta <= t_band])
+    return floor, float(rise), settle, dip
+
+
+def rail_before_done(t, vout, t_done):
+    """Highest output from 10 us after the bench's start until DONE."""
+    t, vout = _checked(t, vout)
+    inside = (t >= t[0] + OFF_DELAY_S) & (t < t_done)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("DONE comes less than 10 us after the start")
+    return float(np.max(vout[inside]))
+
+
 def read_wrdata(path, columns):
     """The columns of an ngspice wrdata file of (time, value) pairs: [t, y1, y2, ...]."""
     try:
@@ -124,6 +188,14 @@ def main():
     print(f"peak_v = {peak:.5f}")
     print(f"startup_final_v = {final:.5f}")
     print(f"startup_window_us = {1e6 * (t_edge - t_done):.3f}")
+
+    # soft-start ramp and the rail held off before DONE
+    floor, rise, settle, dip = ramp(t, vout, t_done, t_edge, final)
+    print(f"ramp_floor_v = {floor:.4f}")
+    print(f"ramp_rise_us = {1e6 * rise:.4f}")
+    print(f"ramp_settle_us = {'nan' if settle is None else f'{1e6 * settle:.4f}'}")
+    print(f"ramp_dip_mv = {1e3 * dip:.4f}")
+    print(f"rail_off_v = {rail_before_done(t, vout, t_done):.5f}")
 
 
 if __name__ == "__main__":

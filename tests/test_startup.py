@@ -125,3 +125,91 @@ def test_wrdata_round_trip(tmp_path):
     np.savetxt(path, np.column_stack([t, vout, t, done, t, iload]))
     read = su.read_wrdata(path, 3)
     assert np.allclose(read[1], vout) and np.allclose(read[3], iload)
+
+
+# soft-start ramp: off until DONE, a jump to the floor, then a linear ramp into the final value
+FLOOR = 1.3
+RATE = 0.2 / US
+
+
+def soft_start(rate=RATE, floor=FLOOR, final=3.3, off_until=0.0, off_level=3.3):
+    def vout(t):
+        ramp_v = floor + rate * np.clip(t - T_DONE - 0.5 * US, 0, None)
+        jump = floor * np.clip((t - T_DONE - 0.3 * US) / (0.2 * US), 0, 1)
+        v = np.where(t < T_DONE + 0.5 * US, jump, np.minimum(ramp_v, final))
+        return np.where(t < off_until, off_level, v)
+    return vout
+
+
+def ramp_of(vout_of_t, **kw):
+    t, vout, done, iload = run(vout_of_t, **kw)
+    _, _, final, t_done, t_edge = su.startup(t, vout, done, iload, LEVEL)
+    return su.ramp(t, vout, t_done, t_edge, final)
+
+
+def test_linear_ramp_has_known_figures():
+    floor, rise, settle, dip = ramp_of(soft_start())
+    assert floor == pytest.approx(FLOOR, abs=0.05)
+    assert rise == pytest.approx(0.8 * (3.3 - floor) / RATE, rel=0.01)
+    assert settle == pytest.approx((3.275 - floor) / RATE, rel=0.01)
+    assert dip == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_time_scales_with_rate():
+    slow = ramp_of(soft_start(rate=RATE))
+    fast = ramp_of(soft_start(rate=2 * RATE))
+    # compare per volt of ramp, since the floor is found a span later on the faster ramp
+    assert slow[1] / (3.3 - slow[0]) == pytest.approx(2 * fast[1] / (3.3 - fast[0]), rel=0.01)
+    assert slow[2] / (3.275 - slow[0]) == pytest.approx(2 * fast[2] / (3.275 - fast[0]), rel=0.01)
+
+
+def test_dip_in_the_ramp_is_caught():
+    base = soft_start()
+    dipped = lambda t: base(t) - np.where((t > T_DONE + 5 * US) & (t < T_DONE + 5.5 * US), 0.02, 0.0)
+    assert ramp_of(dipped)[3] == pytest.approx(0.02, abs=3e-3)
+
+
+def test_overshoot_after_the_ramp_is_not_a_dip():
+    base = soft_start()
+    over = lambda t: base(t) + 0.03 * np.exp(-np.clip(t - T_DONE - 12 * US, 0, None) / US) * (t > T_DONE + 12 * US)
+    assert ramp_of(over)[3] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_largest_dip_in_either_order():
+    first = [0.0, 1.0, 0.97, 2.0, 1.99, 3.0]
+    second = [0.0, 1.0, 0.99, 2.0, 1.97, 3.0]
+    assert su.largest_dip(first) == pytest.approx(0.03)
+    assert su.largest_dip(second) == pytest.approx(0.03)
+    assert su.largest_dip([0.0, 1.0, 2.0]) == 0.0
+
+
+def test_rail_before_done():
+    t, vout, done, iload = run(soft_start(off_until=8 * US))
+    assert su.rail_before_done(t, vout, T_DONE) == pytest.approx(0.0, abs=1e-9)
+    t, vout, done, iload = run(soft_start(off_until=40 * US, off_level=3.25))
+    assert su.rail_before_done(t, vout, T_DONE) == pytest.approx(3.25)
+    with pytest.raises(su.MeasureError):
+        su.rail_before_done(t, vout, 5 * US)
+
+
+def test_rail_that_never_leaves_zero_or_has_no_ramp_fails():
+    with pytest.raises(su.MeasureError):
+        ramp_of(lambda t: np.zeros_like(t) + 0.1)
+    step = lambda t: np.where(t < T_DONE + 0.3 * US, 0.0, 3.3)
+    with pytest.raises(su.MeasureError):
+        ramp_of(step)
+
+
+def test_main_prints_the_ramp(tmp_path, monkeypatch, capsys):
+    t, vout, done, iload = run(soft_start(off_until=5 * US), step=20e-9)
+    zeros = np.zeros_like(t)
+    np.savetxt(tmp_path / "whole.txt", np.column_stack([t, vout, t, done, t, iload, t, zeros, t, zeros]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", str(LEVEL))
+    su.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    floor = float(printed["ramp_floor_v"])
+    assert floor == pytest.approx(FLOOR, abs=0.05)
+    assert float(printed["ramp_rise_us"]) == pytest.approx(0.8 * (3.3 - floor) / 0.2, rel=0.01)
+    assert float(printed["ramp_settle_us"]) == pytest.approx((3.275 - floor) / 0.2, rel=0.01)
+    assert float(printed["rail_off_v"]) == pytest.approx(0.0, abs=1e-9)
