@@ -29,21 +29,25 @@ XMT1 CS PBS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMT2 CS PBS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair in its own well on CS
-* The VSET side dumps its current to VSS. The ramp side feeds the sink's diode, so VSET above
-* the ramp turns the sink on and VSET is the loop's only high-impedance node.
-XM1 VSS VSET CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The ramp side feeds the sink's diode, so VSET above the ramp turns the sink on and VSET is the
+* loop's only high-impedance node. gm about 9 uS each at 0.5 uA sets the crossover near 3 MHz.
+XM1 DA VSET CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 DG RAMP CS CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy diode, so both drains sit at one Vgs and VSET settles within a few mV of the ramp
+XMDA DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sink on VSET, 24 times the diode
-* The sink's 24 uA at full tilt beats the amplifier's 2 IBIAS source at every corner, and the
-* diode's pole (gm over the gates' 60 fF) stays several times above the clamp's crossover.
+* sink on VSET, 20 times the diode
+* At balance the sink carries the amplifier's full source current, about 9 tail currents at every
+* corner, so k = 20 balances near equal gates and still sinks twice that at full tilt. The small
+* diode keeps the gates at about 50 fF, a pole several times above the crossover.
 XMD DG DG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK VSET DG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=14.32 ps=21.48
+XMK VSET DG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=12.32 ps=18.48
 
 * estimated wire capacitance
 CWPBS PBS VSS 5f
 CWRAMP RAMP VSS 5f
 CWCS CS VSS 3f
 CWDG DG VSS 3f
+CWDA DA VSS 2f
 CWVSET VSET VSS 5f
 .ends softstart
