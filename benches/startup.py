@@ -146,13 +146,22 @@ def ramp(t, vout, t_done, t_edge, final):
     return floor, float(rise), settle, dip
 
 
-def rail_before_done(t, vout, t_done):
-    """Highest output from 10 us after the bench's start until DONE."""
+def rail_before_done(t, vout, t_done, start=None):
+    """Highest output from 10 us after start (the bench's first sample by default) until DONE."""
     t, vout = _checked(t, vout)
-    inside = (t >= t[0] + OFF_DELAY_S) & (t < t_done)
+    start = t[0] if start is None else start
+    inside = (t >= start + OFF_DELAY_S) & (t < t_done)
     if np.count_nonzero(inside) < 2:
         raise MeasureError("DONE comes less than 10 us after the start")
     return float(np.max(vout[inside]))
+
+
+def cal_start(t, cal, logic_level):
+    """Time at which CAL is first high: the first sample if it starts high, else its first rise."""
+    t, cal = _checked(t, cal)
+    if cal[0] >= logic_level / 2:
+        return float(t[0])
+    return float(first_rise(t, cal, logic_level / 2))
 
 
 def read_wrdata(path, columns):
@@ -180,7 +189,7 @@ def _checked(t, v):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
-    t, vout, done, iload, _cal, _en = read_wrdata(os.path.join(folder, "whole.txt"), 5)
+    t, vout, done, iload, cal, _en = read_wrdata(os.path.join(folder, "whole.txt"), 5)
     t_start, peak, final, t_done, t_edge = startup(t, vout, done, iload, level)
     # Print nan for a rail that never settles in the window, so that it is judged unmeasured.
     print(f"t_start_us = {'nan' if t_start is None else f'{1e6 * t_start:.4f}'}")
@@ -196,6 +205,7 @@ def main():
     print(f"ramp_settle_us = {'nan' if settle is None else f'{1e6 * settle:.4f}'}")
     print(f"ramp_dip_mv = {1e3 * dip:.4f}")
     print(f"rail_off_v = {rail_before_done(t, vout, t_done):.5f}")
+    print(f"rail_off_cal_v = {rail_before_done(t, vout, t_done, cal_start(t, cal, level)):.5f}")
 
 
 if __name__ == "__main__":

@@ -190,6 +190,19 @@ def test_rail_before_done():
     assert su.rail_before_done(t, vout, T_DONE) == pytest.approx(3.25)
     with pytest.raises(su.MeasureError):
         su.rail_before_done(t, vout, 5 * US)
+    # counted from CAL's rise at 25 us, the rail held up until 40 us is still seen, until 30 us not
+    assert su.rail_before_done(t, vout, T_DONE, 25 * US) == pytest.approx(3.25)
+    t, vout, done, iload = run(soft_start(off_until=30 * US, off_level=3.25))
+    assert su.rail_before_done(t, vout, T_DONE, 25 * US) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cal_start():
+    t = np.arange(0, 50 * US, 10e-9)
+    late = np.where(t >= 23 * US, LEVEL, 0.0)
+    assert su.cal_start(t, late, LEVEL) == pytest.approx(23 * US, abs=20e-9)
+    assert su.cal_start(t, np.full_like(t, LEVEL), LEVEL) == 0.0
+    with pytest.raises(su.MeasureError):
+        su.cal_start(t, np.zeros_like(t), LEVEL)
 
 
 def test_rail_that_never_leaves_zero_or_has_no_ramp_fails():
@@ -201,9 +214,10 @@ def test_rail_that_never_leaves_zero_or_has_no_ramp_fails():
 
 
 def test_main_prints_the_ramp(tmp_path, monkeypatch, capsys):
-    t, vout, done, iload = run(soft_start(off_until=5 * US), step=20e-9)
+    t, vout, done, iload = run(soft_start(off_until=30 * US), step=20e-9)
     zeros = np.zeros_like(t)
-    np.savetxt(tmp_path / "whole.txt", np.column_stack([t, vout, t, done, t, iload, t, zeros, t, zeros]))
+    cal = np.where((t >= 10 * US) & (t < T_DONE), LEVEL, 0.0)
+    np.savetxt(tmp_path / "whole.txt", np.column_stack([t, vout, t, done, t, iload, t, cal, t, zeros]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", str(LEVEL))
     su.main()
@@ -212,4 +226,5 @@ def test_main_prints_the_ramp(tmp_path, monkeypatch, capsys):
     assert floor == pytest.approx(FLOOR, abs=0.05)
     assert float(printed["ramp_rise_us"]) == pytest.approx(0.8 * (3.3 - floor) / 0.2, rel=0.01)
     assert float(printed["ramp_settle_us"]) == pytest.approx((3.275 - floor) / 0.2, rel=0.01)
-    assert float(printed["rail_off_v"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(printed["rail_off_v"]) == pytest.approx(3.3)
+    assert float(printed["rail_off_cal_v"]) == pytest.approx(3.3)
