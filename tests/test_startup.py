@@ -127,24 +127,118 @@ def test_wrdata_round_trip(tmp_path):
     assert np.allclose(read[1], vout) and np.allclose(read[3], iload)
 
 
-def write_whole(path, columns):
-    t, vout, done, iload = run(exponential(2 * US), step=50e-9)
-    extra = [np.zeros_like(t)] * (columns - 3)
-    np.savetxt(path, np.column_stack([c for y in [vout, done, iload, *extra] for c in (t, y)]))
+# soft-start ramp: off until DONE, a jump to the floor, then a linear ramp into the final value
+FLOOR = 1.3
+RATE = 0.2 / US
 
 
-def test_main_reads_the_six_column_file(tmp_path, monkeypatch, capsys):
-    write_whole(tmp_path / "whole.txt", 6)
+def soft_start(rate=RATE, floor=FLOOR, final=3.3, off_until=0.0, off_level=3.3):
+    def vout(t):
+        ramp_v = floor + rate * np.clip(t - T_DONE - 0.5 * US, 0, None)
+        jump = floor * np.clip((t - T_DONE - 0.3 * US) / (0.2 * US), 0, 1)
+        v = np.where(t < T_DONE + 0.5 * US, jump, np.minimum(ramp_v, final))
+        return np.where(t < off_until, off_level, v)
+    return vout
+
+
+def ramp_of(vout_of_t, **kw):
+    t, vout, done, iload = run(vout_of_t, **kw)
+    _, _, final, t_done, t_edge = su.startup(t, vout, done, iload, LEVEL)
+    return su.ramp(t, vout, t_done, t_edge, final)
+
+
+def test_linear_ramp_has_known_figures():
+    floor, rise, settle, dip = ramp_of(soft_start())
+    assert floor == pytest.approx(FLOOR, abs=0.05)
+    assert rise == pytest.approx(0.8 * (3.3 - floor) / RATE, rel=0.01)
+    assert settle == pytest.approx((3.275 - floor) / RATE, rel=0.01)
+    assert dip == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_time_scales_with_rate():
+    slow = ramp_of(soft_start(rate=RATE))
+    fast = ramp_of(soft_start(rate=2 * RATE))
+    # compare per volt of ramp, since the floor is found a span later on the faster ramp
+    assert slow[1] / (3.3 - slow[0]) == pytest.approx(2 * fast[1] / (3.3 - fast[0]), rel=0.01)
+    assert slow[2] / (3.275 - slow[0]) == pytest.approx(2 * fast[2] / (3.275 - fast[0]), rel=0.01)
+
+
+def test_dip_in_the_ramp_is_caught():
+    base = soft_start()
+    dipped = lambda t: base(t) - np.where((t > T_DONE + 5 * US) & (t < T_DONE + 5.5 * US), 0.02, 0.0)
+    assert ramp_of(dipped)[3] == pytest.approx(0.02, abs=3e-3)
+
+
+def test_overshoot_after_the_ramp_is_not_a_dip():
+    base = soft_start()
+    over = lambda t: base(t) + 0.03 * np.exp(-np.clip(t - T_DONE - 12 * US, 0, None) / US) * (t > T_DONE + 12 * US)
+    assert ramp_of(over)[3] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_largest_dip_in_either_order():
+    first = [0.0, 1.0, 0.97, 2.0, 1.99, 3.0]
+    second = [0.0, 1.0, 0.99, 2.0, 1.97, 3.0]
+    assert su.largest_dip(first) == pytest.approx(0.03)
+    assert su.largest_dip(second) == pytest.approx(0.03)
+    assert su.largest_dip([0.0, 1.0, 2.0]) == 0.0
+
+
+def test_rail_before_done():
+    t, vout, done, iload = run(soft_start(off_until=8 * US))
+    assert su.rail_before_done(t, vout, T_DONE) == pytest.approx(0.0, abs=1e-9)
+    t, vout, done, iload = run(soft_start(off_until=40 * US, off_level=3.25))
+    assert su.rail_before_done(t, vout, T_DONE) == pytest.approx(3.25)
+    with pytest.raises(su.MeasureError):
+        su.rail_before_done(t, vout, 5 * US)
+    # counted from CAL's rise at 25 us, the rail held up until 40 us is still seen, until 30 us not
+    assert su.rail_before_done(t, vout, T_DONE, 25 * US) == pytest.approx(3.25)
+    t, vout, done, iload = run(soft_start(off_until=30 * US, off_level=3.25))
+    assert su.rail_before_done(t, vout, T_DONE, 25 * US) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cal_start():
+    t = np.arange(0, 50 * US, 10e-9)
+    late = np.where(t >= 23 * US, LEVEL, 0.0)
+    assert su.cal_start(t, late, LEVEL) == pytest.approx(23 * US, abs=20e-9)
+    assert su.cal_start(t, np.full_like(t, LEVEL), LEVEL) == 0.0
+    with pytest.raises(su.MeasureError):
+        su.cal_start(t, np.zeros_like(t), LEVEL)
+
+
+def test_rail_that_never_leaves_zero_or_has_no_ramp_fails():
+    with pytest.raises(su.MeasureError):
+        ramp_of(lambda t: np.zeros_like(t) + 0.1)
+    step = lambda t: np.where(t < T_DONE + 0.3 * US, 0.0, 3.3)
+    with pytest.raises(su.MeasureError):
+        ramp_of(step)
+
+
+def test_main_prints_the_ramp(tmp_path, monkeypatch, capsys):
+    t, vout, done, iload = run(soft_start(off_until=30 * US), step=20e-9)
+    cal = np.where((t >= 10 * US) & (t < T_DONE), LEVEL, 0.0)
+    en = np.where(t >= 25 * US, LEVEL, 0.0)
+    pgood = np.where(t >= 130 * US, LEVEL, 0.0)
+    columns = [vout, done, iload, cal, en, pgood]
+    np.savetxt(tmp_path / "whole.txt", np.column_stack([c for y in columns for c in (t, y)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VLOGIC", str(LEVEL))
     su.main()
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["t_start_us"]) == pytest.approx(2 * math.log(2.1 / 0.025), rel=0.02)
-    assert out["startup_settled"] == "1"
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    floor = float(printed["ramp_floor_v"])
+    assert floor == pytest.approx(FLOOR, abs=0.05)
+    assert float(printed["ramp_rise_us"]) == pytest.approx(0.8 * (3.3 - floor) / 0.2, rel=0.01)
+    assert float(printed["ramp_settle_us"]) == pytest.approx((3.275 - floor) / 0.2, rel=0.01)
+    assert float(printed["rail_off_v"]) == pytest.approx(3.3)
+    assert float(printed["rail_off_cal_v"]) == pytest.approx(3.3)
+    assert float(printed["en_to_pgood_us"]) == pytest.approx(105, abs=0.05)
+    assert float(printed["vout_pgood_v"]) == pytest.approx(3.3, abs=1e-3)
+    assert printed["pgood_bad"] == "0"
 
 
 def test_main_refuses_the_five_column_file(tmp_path, monkeypatch):
-    write_whole(tmp_path / "whole.txt", 5)
+    t, vout, done, iload = run(soft_start(), step=50e-9)
+    zeros = np.zeros_like(t)
+    np.savetxt(tmp_path / "whole.txt", np.column_stack([c for y in [vout, done, iload, zeros, zeros] for c in (t, y)]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(su.MeasureError):
         su.main()
