@@ -1,13 +1,14 @@
 * loop_top: top level with a probe at softstart's VSET port
 * Keep equal to cells/ilmfastrail.spice but for VPS, which breaks the clamp loop for the loop bench.
 .subckt ilmfastrail VIN VSS VOUT VDD18 VREF IBIAS CMP CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 PORB VINOK RAILOK
 XEA VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV ea
 XFVF VIN VSS IBIAS VSET VOUT CALB_HV fvf
 XSS VIN VSS IBIAS CAL_HV SSV softstart
-XDIV VOUT FBD VSS div
+XDIV VOUT FBD RAILLO RAILHI VSS div
 XLS VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV lvlshift
+XSUP VIN VSS VDD18 VREF IBIAS RAILLO RAILHI VINOK RAILOK PORB supervisor
 * global-loop probe, 0 V, FB on the amplifier's side
 VPG FB FBD 0
 * clamp-loop probe, 0 V, softstart's side

@@ -1,6 +1,6 @@
 * ilmfastrail: capless LDO top level
 .subckt ilmfastrail VIN VSS VOUT VDD18 VREF IBIAS CMP CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 PORB VINOK RAILOK
 XEA VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV ea
 XFVF VIN VSS IBIAS VSET VOUT CALB_HV fvf
