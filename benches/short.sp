@@ -14,8 +14,8 @@ VVIN vin_s 0 {vdd}
 RVIN vin_s vin 1
 ILOAD vout 0 800u
 
-* extra load for run 2, zero in run 1
-IEXTRA vout 0 pwl(0 0 5u 0 5.1u 0)
+* extra 400 uA after the short's recovery, for 1.2 mA in all
+IEXTRA vout 0 pwl(0 0 55u 0 55.1u 400u)
 
 * short through a switch on a log scale over a 10 ns edge
 VSWC swc 0 pwl(0 0 20u 0 20.01u 1 40u 1 40.01u 0)
@@ -25,7 +25,7 @@ RSHORT vout vsh 10
 
 .control
 * run the short
-tran 5n 55u 0 10n
+tran 5n 75u 0 10n
 let iin = -i(vvin)
 * Skip the first 2 us of the short, because its first edge is charge for the rail and Cf,
 * not the current that the limit holds.
@@ -46,11 +46,9 @@ meas tran t_pgood_fall when pgood_half=0 fall=1 from=20u
 let pgood_fall_us = (t_pgood_fall - 20u)*1e6
 print pgood_before_v pgood_fall_us
 
-* run the 1.2 mA load with the short open
-alter rshort = 1e12
-alter @iextra[pwl] = [ 0 0 5u 0 5.1u 400u ]
-tran 5n 20u 0 20n
-meas tran vout_1m2_v avg v(vout) from=15u to=20u
+* read the output at 1.2 mA, 15 us after the extra load
+* The same run serves, because the co-simulated logic can't be run twice in one deck.
+meas tran vout_1m2_v avg v(vout) from=70u to=75u
 print vout_1m2_v
 quit
 .endc

@@ -23,7 +23,7 @@ module ctrl_cosim #(
     // preload the woken state, bench only
     // Wait 1 ns so that the bench's first input events (adc_bridge, 20 ps) have arrived. Silicon
     // can't hold a woken state while PORB is low, so the preload is taken only if PORB reads high
-    // at 1 ns. Otherwise the reset that PORB has already applied stands and the wake pins do
+    // at 1 ns. Otherwise PORB's reset is applied there and the wake pins do
     // nothing. The preload is the ramp mode after DONE: CAL low, PGOOD not yet qualified.
     initial begin
         #1;
@@ -40,6 +40,18 @@ module ctrl_cosim #(
             u_ctrl.u_sar.trim = din[5:0];
             u_ctrl.u_sar.mask = 6'b000000;
             u_ctrl.u_sar.done = 1'b1;
+        end else if (din[7] !== 1'b1) begin
+            // apply the reset that a PORB low from time 0 holds
+            // A PORB that starts low gives no falling edge, so without this the flops would
+            // stay unknown until the first clock edge, unlike silicon's level-sensitive reset.
+            // The unknown-to-0 change of the synchronizer is a falling edge of rst_n, which
+            // resets the SAR and the run and PGOOD flops as well.
+            u_ctrl.por_s1 = 1'b0;
+            u_ctrl.por_s2 = 1'b0;
+            u_ctrl.en_s1  = 1'b0;
+            u_ctrl.en_s2  = 1'b0;
+            u_ctrl.vin_s1 = 1'b0;
+            u_ctrl.vin_s2 = 1'b0;
         end
     end
 endmodule
