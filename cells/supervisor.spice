@@ -65,8 +65,8 @@ XMSH CH BH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 XMLH CH PBS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rail low hysteresis
-* While RAILLO is good, BL switches a fortieth of an NB unit (0.12 uA) out of the diode's current, so the
-* rail must fall about 40 mV below the rising trip to clear RAILOK.
+* While RAILLO is good, BL switches 0.12 uA (a fortieth of an NB unit) out of the diode, so
+* VOUT must fall 28 to 37 mV below the rising trip to clear RAILOK (supervisor bench, 4 corners).
 XMHW AL BL HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHS HS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
