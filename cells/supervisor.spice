@@ -10,8 +10,8 @@ XMPB PBS PBS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 p
 * VIN lockout comparator, good when TAPV > VREF
 * tail, two PBS copies, 1 uA
 XMTV TSV PBS VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input pair in weak inversion, 32 um2 a side for about 2 mV sigma, two halves a side
-* for a common-centroid quad
+* input pair in weak inversion, 32 um2 a side, two halves a side for a common-centroid quad;
+* with the mirror about 3 mV sigma at the input (supervisor bench, 8 dies)
 XM1AV AV TAPV TSV TSV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1BV AV TAPV TSV TSV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2AV BV VREF TSV TSV sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
