@@ -320,7 +320,7 @@ def div_deck(corner):
     text = f"""* model extraction: the divider
 {corner.params()}
 {corner.cells()}
-XDIV vout fb 0 div
+XDIV vout fb raillo railhi 0 div
 VOUT vout 0 dc 3.3 ac 1
 .control
 op
