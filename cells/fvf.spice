@@ -101,8 +101,9 @@ XCG GCL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * off clamp
 * Hold X at VIN while CALB_HV is low (reset, cal, lockout, VDD18 absent), so MP is off and the
-* divider empties the rail. W/L 2 at the full VIN of drive sinks far more than MN's 30 uA; a
-* wider device kicks X down through its gate when it turns on and lifts the rail 50 mV.
+* divider empties the rail. W/L 2 at the full VIN of drive sinks far more than MN's 30 uA. Keep it
+* small, because its gate kicks X down as it turns on: the rail jumps 28 mV at W/L 2 and 48 mV at
+* W/L 4 as it is turned off (seq bench, ss_cold, case 8).
 XMOFF X CALB_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire capacitance
