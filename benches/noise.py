@@ -17,7 +17,7 @@ SPOTS_HZ = (1e3, 1e5, 1e6)
 RAW_NAME = "noise1.raw"
 TOTAL = "onoise_spectrum"
 SUM_TOLERANCE = 1e-6
-BLOCKS = {"xdiv": "div", "xea": "ea", "xfvf": "fvf", "xls": "lvlshift"}
+BLOCKS = {"xdiv": "div", "xea": "ea", "xfvf": "fvf", "xls": "lvlshift", "xss": "softstart"}
 RESISTOR_GROUPS = ("div", "ea", "fvf")
 
 
