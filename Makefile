@@ -59,7 +59,12 @@ crossings: $(VVP) gds
 DATASHEET_RUNS := build/signoff/datasheet.sim
 SIGNOFF_VALUES := build/signoff/ldo/spec/values.csv
 
-.PHONY: datasheet
+.PHONY: datasheet startup-curve
+# start-up curve: sequence case 16 at tt
+startup-curve: $(VVP) gds
+	signoff sim signoff/ldo.toml seq --corner tt --at seqcase=16 -j 1
+	$(PYTHON) doc/startup_curve.py build/signoff/ldo.sim.seq/spec/seq/tt_seqcase_16 doc/startup.png
+
 datasheet: gds
 	@test -f $(SIGNOFF_VALUES) || { echo "$(SIGNOFF_VALUES) is missing: run signoff run signoff/ldo.toml first"; exit 1; }
 	mkdir -p build

@@ -4,7 +4,7 @@
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 PORB VINOK RAILOK
 XEA VIN VSS IBIAS VREF FB VSET AOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL_HV CALB_HV ea
-XFVF VIN VSS IBIAS VSET VOUT CALB_HV fvf
+XFVF VIN VSS IBIAS VSET VOUT CALB_HV CAL_HV fvf
 XSS VIN VSS IBIAS CAL_HV SSV softstart
 XDIV VOUT FBD RAILLO RAILHI VSS div
 XLS VIN VDD18 VSS AOUT CAL CMP CAL_HV CALB_HV lvlshift

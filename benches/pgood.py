@@ -115,9 +115,11 @@ def main(argv):
         raise MeasureError("usage: pgood.py seq")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     level = float(os.environ.get("SIGNOFF_VLOGIC", "1.8"))
-    names = ("vout", "pgood", "porb", "vinok", "railok", "done", "vdd18", "vref")
+    names = ("vout", "pgood", "porb", "vinok", "railok", "done", "vdd18", "vref", "vin", "en")
     data = read_wrdata(os.path.join(folder, "seq.txt"), len(names))
-    figures = seq_figures(data[0], dict(zip(names, data[1:])), level)
+    columns = dict(zip(names, data[1:]))
+    del columns["vin"], columns["en"]
+    figures = seq_figures(data[0], columns, level)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -70,7 +70,7 @@ XMLO2 vout lref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=5 ad=11.6 as=14.5 p
 
 .tran 20n {tstop} 0 50n uic
 .meas tran peak_v max v(vout) from=0 to={tstop}
-.meas tran vout_end_v find v(vout) at={tstop}
+.meas tran vout_end_v avg v(vout) from={tstop-2u} to={tstop-0.1u}
 .meas tran case param='seqcase'
 * logic state before its first clock edge
 .meas tran d_woken find v(done) at={t18+1.5u}
@@ -86,7 +86,7 @@ XMLO2 vout lref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=5 ad=11.6 as=14.5 p
 .control
 run
 * write the waveforms for the post script
-wrdata seq.txt v(vout) v(pgood) v(porb) v(vinok) v(railok) v(done) v(vdd18) v(vref)
+wrdata seq.txt v(vout) v(pgood) v(porb) v(vinok) v(railok) v(done) v(vdd18) v(vref) v(vin) v(en)
 quit
 .endc
 .end

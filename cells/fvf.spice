@@ -1,5 +1,5 @@
 * fvf: folded FVF pass stage
-.subckt fvf VIN VSS NB VSET VOUT CALB_HV
+.subckt fvf VIN VSS NB VSET VOUT CALB_HV CAL_HV
 
 * bias PB
 * one NB unit into the PMOS diode
@@ -105,6 +105,12 @@ XCG GCL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * small, because its gate kicks X down as it turns on: the rail jumps 28 mV at W/L 2 and 48 mV at
 * W/L 4 as it is turned off (seq bench, ss_cold, case 8).
 XMOFF X CALB_HV VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rail discharge
+* Empty the rail while CAL_HV is high, because X lags VIN by a threshold on a fast VIN ramp and
+* MP charges the rail before the clamps hold; the divider alone takes 15 us to empty it.
+* W/L 1 at the full VIN of drive, about 0.2 mA, far above that kick.
+XMDIS VOUT CAL_HV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire capacitance
 CWX X VSS 20f

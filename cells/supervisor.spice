@@ -172,6 +172,9 @@ XMAP2 ABS VSS AB1 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 
 XMAN1 ABS TAPV AB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one NB unit
 XMAN2 AB2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CAB lifts ABS with a VDD18 ramp faster than the weak pull-up, so that the output gates can't
+* follow VDD18 up while VIN is absent. One NB unit empties it in tens of ns once VIN is good.
+XCAB VDD18 ABS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * output gates on VDD18
 * Each is a NOR of VIN-level inputs and ABS, so every output is low while VIN or IBIAS is absent.

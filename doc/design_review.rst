@@ -60,9 +60,10 @@ Review of the plan
    * - DR7
      - EN high before the supplies are valid can latch a wrong code (about 50 mV at VOUT).
      - medium
-     - Operating condition in the README. The VIN lockout and VDD18 reset belong to the power-good
-       block.
-     - seq cases with EN high, en_after_reset_edges. The power-good block is pending.
+     - The supervisor's VIN lockout, VDD18 reset and VREF-present detector hold the logic in reset
+       (PORB) or waiting (VINOK) until the supplies are valid, so EN may be tied to VDD18.
+     - seq cases 16 to 23 (seq_end, seq_porb_vdd18, seq_porb_vref, seq_pgood_bad); whole with EN
+       tied to VDD18 (cal_en_tied); supervisor rows at 8 dies a corner.
    * - DR8
      - EN was an asynchronous reset, so one runt parks the rail for about 90 us.
      - high
@@ -200,3 +201,125 @@ current 3.91 mA at 400 Ohm, ff_cold, no oscillation of the limit), the limit's k
 points of the rail-range margin rows. That review did not work the load step at the range ends, the
 whole and seq benches, rejection, line, mismatch of the margins and the extracted ea. These are
 covered by the sign-off run.
+
+Review of the drawn amplifier, the model and the datasheet
+----------------------------------------------------------
+
+R11 is closed by the supervisor. The other findings belong to the light-load and drawing work and
+stand open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - tag
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - A 0 -> 800 uA step undershoots 84.5 mV (10 pF) and 88.9 mV (15 pF) at ss_hot.
+     - high
+     - Open: light-load rows and a minimum MP current or more pull-down at X.
+     - pending (r10_light_load).
+   * - R11
+     - The power-up the supervisor must guard: the rail sits at 1.13 to 1.25 V while VDD18 lags,
+       the logic's unknown state runs the rail with an undefined code, EN tied to VDD18 never
+       recalibrates, and nothing tells the driver when the rail is good.
+     - high
+     - supervisor (VIN lockout, VDD18 reset, VREF present, rail window), softstart, the off clamp
+       in fvf, and ctrl with PORB, VINOK, RAILOK and PGOOD.
+     - whole (rail_off, en_to_pgood, vout_at_pgood, pgood_window, cal_en_tied, ramp rows), seq
+       cases 16 to 23, short (short_pgood), supervisor rows, sar bench.
+   * - R12
+     - 0 V probes VPG and VLP sit in design cells, so LVS of a drawn fvf or top can't match.
+     - medium
+     - Open: MP as its own cell, probes only in the loop bench's copy of the top.
+     - pending (r12_probes).
+   * - R13
+     - div (w = 2) and RZ (w = 1) are at widths the kit's generator does not draw.
+     - medium
+     - div now has 33 units at w = 2.85 (kit width). RZ is open.
+     - loop at every corner (pm_global, pm_global_rail); RZ pending (r13_rz_width).
+   * - R14
+     - The ss_cold operating point needs the transient fallback at 800 uA.
+     - medium
+     - Open.
+     - pending (r14_operating_point).
+   * - R15
+     - mb_half_units is caught by 2 mV.
+     - low
+     - Open, with R10's light-load rows.
+     - pending (r10_light_load).
+   * - R16
+     - The ring rows read solver noise and can't tell 10 deg from 60 deg.
+     - medium
+     - Open: a damping figure in the first 2 us after a light step.
+     - pending (r16_damping).
+   * - R17
+     - The low-frequency rejection is the amplifier's supply sensitivity, and ripple and line run on
+       nominal devices only.
+     - low
+     - Open.
+     - pending (r17_rejection_dies).
+   * - R18
+     - Junction areas at F and MP's source, and wire estimates that a drawing would count twice.
+     - low
+     - Open, with the drawn fvf, pass and div.
+     - pending (r18_layout_details).
+   * - R19
+     - Documents overstate or repeat figures.
+     - low
+     - Open.
+     - pending (r19_documents).
+   * - R20
+     - The model's slope factors sit on a bound, c_x_vout is zeroed by a sign, and only the
+       deviation is compared.
+     - medium
+     - Open.
+     - pending (r20_model_fit).
+
+Review of the supervisor plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - tag
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Every threshold is a ratio to VREF, so PORB and VINOK release early when VREF rises with
+       VDD18 or arrives late.
+     - high
+     - A VREF-present detector (an NMOS threshold at 0.1 uA, 0.85 to 1.04 V) ANDed into PORB and
+       VINOK, and a release delay of 2.8 to 4.3 us on PORB.
+     - seq cases 21 (VREF with VDD18) and 22 (VREF late): seq_porb_vdd18 and seq_porb_vref, read on
+       the analog PORB node; sup_vref_trip.
+   * - S2
+     - A PGOOD row held to +-25 mV fails by construction, because a legal load step dips 60 mV.
+     - medium
+     - PGOOD reports the window (RAILOK): counted only with the output under 2.92 V or over 3.65 V
+       past 5 us, and the output within 25 mV at PGOOD's rising edge.
+     - whole (pgood_window, vout_at_pgood over 8 dies a corner), seq_pgood_bad.
+   * - S3
+     - With EN tied high, calibration can pass 100 us (the synchronizer's two edges, then EN's two).
+     - medium
+     - The EN and VINOK sample flops are reset by PORB itself and sample from the first edge, so
+       DONE comes at the eighth edge after PORB.
+     - whole with EN tied to VDD18 over ten clock phases (cal_en_tied); sar bench.
+   * - S4
+     - The soft-start clamp is a loop with two high-impedance nodes and no compensation.
+     - medium
+     - The OTA's current goes into a diode mirrored 20-fold into the sink, so VSET (Cg) is the only
+       dominant node.
+     - loop with the ramp held at 1.0 V, broken at softstart's VSET port (pm_clamp).
+   * - S5
+     - A short between two clock edges lets PGOOD return without a fresh qualification.
+     - low
+     - A fall of RAILOK or VINOK clears the qualification flops asynchronously.
+     - sar bench (a 3 us RAILOK pulse between edges), short (short_pgood).
+
