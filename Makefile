@@ -61,9 +61,12 @@ SIGNOFF_VALUES := build/signoff/ldo/spec/values.csv
 
 .PHONY: datasheet startup-curve
 # start-up curve: sequence case 16 at tt
+# The leading '-' keeps going past signoff's exit status, because --at holds every seq row to case
+# 16, and rows meant for other cases (PORB held low, a recalibration) read as misses there. The
+# plot script fails on its own if the run left no waveforms.
 startup-curve: $(VVP) gds
-	signoff sim signoff/ldo.toml seq --corner tt --at seqcase=16 -j 1
-	$(PYTHON) doc/startup_curve.py build/signoff/ldo.sim.seq/spec/seq/tt_seqcase_16 doc/startup.png
+	-signoff sim signoff/ldo.toml seq --corner tt --at seqcase=16 -j 1
+	$(PYTHON) doc/startup_curve.py build/signoff/ldo.sim.seq/spec/seq/tt_seqcase_16.0 doc/startup.png
 
 datasheet: gds
 	@test -f $(SIGNOFF_VALUES) || { echo "$(SIGNOFF_VALUES) is missing: run signoff run signoff/ldo.toml first"; exit 1; }

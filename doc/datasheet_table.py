@@ -44,7 +44,43 @@ ENTRIES = [
     ("Start-up and calibration", "calibration time", "EN to DONE, 100 kHz, 8 dies", "calibration_time", None, "all"),
     ("Start-up and calibration", "start-up time", "DONE to VOUT within 25 mV", "startup_time", None, "all"),
     ("Start-up and calibration", "start-up peak", "DONE to the first load edge", "startup_peak", None, "all"),
-    ("Start-up and calibration", "peak output over power sequences", "15 sequences, from all nodes discharged", "seq_peak", None, "max"),
+    ("Start-up and calibration", "peak output over power sequences", "23 sequences, from all nodes discharged", "seq_peak", None, "max"),
+    ("Start-up and calibration", "calibration time, EN tied to VDD18", "VDD18 to DONE, ten clock phases", "cal_en_tied", None, "all"),
+    ("Start-up and calibration", "rail before DONE", "from 10 us after the supplies start", "rail_off", None, "all"),
+    ("Start-up and calibration", "soft-start ramp, 10 to 90 %", "FVF floor to final value", "ramp_rise", None, "all"),
+    ("Start-up and calibration", "soft-start settling", "floor to within 25 mV", "ramp_settle", None, "all"),
+    ("Start-up and calibration", "largest dip in the ramp", "below the running maximum", "ramp_dip", None, "all"),
+    ("Start-up and calibration", "peak at the hand-over", "DONE to the first load edge", "handover_peak", None, "all"),
+    ("Start-up and calibration", "soft-start clamp margin", "ramp held at 1.0 V", "pm_clamp", None, "all"),
+    ("Power good", "EN to PGOOD", "100 kHz", "en_to_pgood", None, "all"),
+    ("Power good", "output at PGOOD's rising edge", "8 dies", "vout_at_pgood", None, "all"),
+    ("Power good", "PGOOD high outside 2.92 to 3.65 V", "whole bench, 8 dies, spans over 5 us", "pgood_window", None, "all"),
+    ("Power good", "PGOOD fall after a short", "10 Ohm, logic woken in the good state", "short_pgood", None, "all"),
+    ("Power good", "PGOOD before the short", "logic woken in the good state", "short_pgood_before", None, "all"),
+    ("Power good", "output at the end of a sequence", "12 sequences ending valid with EN high", "seq_end", None, "all"),
+    ("Power good", "VDD18 at PORB's rising edges", "21 sequences, analog node", "seq_porb_vdd18", None, "all"),
+    ("Power good", "VREF at PORB's rising edges", "21 sequences, analog node", "seq_porb_vref", None, "all"),
+    ("Power good", "PORB rises, VREF at 0 V or IBIAS absent", "2 sequences", "seq_porb_held", None, "all"),
+    ("Power good", "PGOOD high outside the good mode", "23 sequences", "seq_pgood_bad", None, "all"),
+    ("Power good", "calibrations after a VIN dip", "3.5 V for 50 us after DONE", "seq_lockout_keeps_code", None, "all"),
+    ("Power good", "DONE low after a VDD18 dip", "0.8 V for 20 us after DONE", "seq_reset_recalibrates", None, "all"),
+    ("Supervisor", "VIN lockout, rising", "8 dies", "sup_vin_rise", None, "all"),
+    ("Supervisor", "VIN lockout, falling", "8 dies", "sup_vin_fall", None, "all"),
+    ("Supervisor", "VIN lockout hysteresis", "8 dies", "sup_vin_hyst", None, "all"),
+    ("Supervisor", "VDD18 reset, released", "8 dies", "sup_por_rise", None, "all"),
+    ("Supervisor", "VDD18 reset, asserted", "8 dies", "sup_por_fall", None, "all"),
+    ("Supervisor", "RAILOK rising, at VOUT", "8 dies", "sup_rail_rise", None, "all"),
+    ("Supervisor", "RAILOK hysteresis", "8 dies", "sup_rail_hyst", None, "all"),
+    ("Supervisor", "RAILOK high trip, at VOUT", "8 dies", "sup_rail_high", None, "all"),
+    ("Supervisor", "VREF-present trip", "8 dies", "sup_vref_trip", None, "all"),
+    ("Supervisor", "RAILOK fall after a short", "VOUT falling from 3.3 V", "sup_rail_short", None, "all"),
+    ("Supervisor", "VINOK, VIN absent", "VDD18 present", "sup_off_vinok_novin", None, "all"),
+    ("Supervisor", "RAILOK, VIN absent", "VDD18 present", "sup_off_railok_novin", None, "all"),
+    ("Supervisor", "PORB, VIN absent", "VDD18 present", "sup_off_porb_novin", None, "all"),
+    ("Supervisor", "VINOK, IBIAS absent", "VIN and VDD18 present", "sup_off_vinok_nobias", None, "all"),
+    ("Supervisor", "RAILOK, IBIAS absent", "VIN and VDD18 present", "sup_off_railok_nobias", None, "all"),
+    ("Supervisor", "PORB, IBIAS absent", "VIN and VDD18 present", "sup_off_porb_nobias", None, "all"),
+    ("Supervisor", "VIN current", "bias included", "sup_current", None, "all"),
     ("Overload", "VIN current in a short", "10 Ohm to VSS, from 2 us after it closes", "short_current", None, "all"),
     ("Overload", "peak output after the short", "15 us after release", "short_release_peak", None, "all"),
     ("Overload", "output voltage at 1.2 mA", "code 100000", "limit_clear", None, "all"),
@@ -68,6 +104,7 @@ ENTRIES = [
     ("Logic", "outputs unknown after reset", "Icarus", "logic_reset", None, "all"),
     ("Logic", "code error under co-simulation", "d_cosim with the kit's hd buffers", "cosim_code", None, "all"),
     ("Logic", "DONE edge after EN", "d_cosim, rising CLK edges", "cosim_done_edge", None, "all"),
+    ("Logic", "PGOOD edge after EN", "d_cosim, rising CLK edges", "cosim_pgood_edge", None, "all"),
     ("Logic", "setup slack", "ss and ff Liberty, 5% derate", "flow_setup", None, "all"),
     ("Logic", "hold slack", "ss and ff Liberty, 5% derate", "flow_hold", None, "all"),
     ("Logic", "route violations", "detailed routing", "flow_route", None, "all"),
@@ -142,7 +179,9 @@ def bench_cells(config, bench):
         raise TableError(f"{deck}: {error}") from None
     library = config["library"].get("cells", [])
     included = re.findall(r"(?im)^\.include\s+\S*cells/(\w+)\.spice", text)
-    if "ilmfastrail" in included:
+    # the loop bench's own copy of the top stands for the top
+    copies = re.findall(r"(?im)^\.include\s+\S*?(\w+)_top\.spice", text)
+    if "ilmfastrail" in included or copies:
         return list(library)
     return [cell for cell in library if cell in included]
 

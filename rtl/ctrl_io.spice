@@ -1,18 +1,9 @@
 * ctrl_io: logic and its pin cells
 .subckt ctrl_io VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD
-XPINS VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD
-+ clk_d en_d cmp_d vinok_d railok_d porb_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d pgood_d
-+ ctrl_pins
 * wake pins tied low, no preload
-AWAKE [VSS VSS VSS VSS VSS VSS VSS] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] ctrl_tie
-.model ctrl_tie adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-ACTRL [clk_d en_d cmp_d vinok_d railok_d porb_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
-+ [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d pgood_d] ctrl_logic
-* model built by make rtl, delay ~ a dfxtp_1's clock-to-Q into a buffer at tt
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=0.4n
+XLOGIC VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD VSS VSS VSS VSS VSS VSS VSS ctrl_woken
 .ends ctrl_io
 
 * ctrl_pins: kit cells and bridges around the logic
@@ -78,7 +69,7 @@ CWB5  TRIMB5 VSS 3f
 CWCAL CAL    VSS 3f
 .ends ctrl_pins
 
-* ctrl_woken: the logic with its wake pins driven, benches only
+* ctrl_woken: the logic with its wake pins, which only benches drive
 .subckt ctrl_woken VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 CAL DONE PGOOD WAKE WC5 WC4 WC3 WC2 WC1 WC0
 XPINS VDD18 VSS CLK EN CMP VINOK RAILOK PORB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
@@ -90,5 +81,6 @@ AWAKE [WAKE WC5 WC4 WC3 WC2 WC1 WC0] [wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d] 
 .model ctrl_wake adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=20p fall_delay=20p
 ACTRL [clk_d en_d cmp_d vinok_d railok_d porb_d wk_d wc5_d wc4_d wc3_d wc2_d wc1_d wc0_d]
 + [t5_d t4_d t3_d t2_d t1_d t0_d tb5_d tb4_d tb3_d tb2_d tb1_d tb0_d cal_d done_d pgood_d] ctrl_logic
+* model built by make rtl, delay ~ a dfxtp_1's clock-to-Q into a buffer at tt
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=0.4n
 .ends ctrl_woken

@@ -18,9 +18,11 @@ they are from the schematic unless they name the extracted ea.
 |---|---|---|
 | ea | cells/ea.spice | error amplifier, offset-trim DAC, cal and run switches, Cg |
 | fvf | cells/fvf.spice | folded flipped-voltage-follower pass stage, current limit, clamp |
-| div | cells/div.spice | 7R over 4R feedback divider, FB = VOUT / 2.75 |
+| div | cells/div.spice | 33-unit feedback divider, FB = VOUT / 2.75, taps RAILLO and RAILHI for the supervisor |
+| supervisor | cells/supervisor.spice | VIN lockout, VDD18 reset, VREF-present detector, rail window, down-shifters |
+| softstart | cells/softstart.spice | soft-start ramp and its clamp on VSET |
 | lvlshift | cells/lvlshift.spice | AOUT to CMP down-shifter, CAL to CAL_HV and CALB_HV up-shifter |
-| sar_trim | rtl/sar_trim.sv | SAR logic, outside the analog top level |
+| ctrl | rtl/ctrl.sv, rtl/sar_trim.sv | reset, lockout, PGOOD and the SAR, outside the analog top level |
 
 | pin | direction | function |
 |---|---|---|
@@ -240,22 +242,72 @@ The same tt run reads iq_ua = 28.0 uA, because the series pairs run a little und
 
 ## Divider (cells/div.spice)
 
-The divider is eleven equal res_high_po units (w = 2 um, l = 180 um), seven over four, with a dummy
-unit at each end (bodies on VSS) so that every active unit sees the same neighbours. One unit is
+The divider is 33 equal res_high_po units (w = 2.85 um, a width the kit's generator draws, l = 87
+um, about 10.06 kOhm each, 332 kOhm in all, 9.9 uA at 3.30 V), with a dummy unit at each end
+(bodies on VSS). FB sits 12 units up (gain exactly 2.75). RAILLO, one unit above FB at 13/33, equals
+VREF at VOUT = 3.046 V, and RAILHI, one unit below at 11/33, at 3.600 V. Each unit is 250 um2, about
+0.2 % sigma.
 
-    R_unit = rs (l + 0.247) / w + 2 heads = 325 x 180.25 / 2 + 0.35 kOhm = 29.6 kOhm (tt)
+CT (a 14 x 14 um MIM, about 0.4 pF) across the 21 upper units makes a zero that cancels the FB pole,
+which the 70 kOhm at FB forms with the units' body capacitance and the amplifier's input. The 33
+units carry twice the former body area, so CT doubled from 0.2 pF. At ff_cold and 800 uA, CT of 10,
+14 and 18 um gave pm_global 75.1, 83.7 and 92.1 deg (`signoff sim signoff/ldo.toml loop --corner
+ff_cold --at iload=0,8e-4`, schematic). FB runs about 100 um to the amplifier (10 fF), each tap 5 fF.
 
-so the chain is 326 kOhm and draws 10.1 uA at 3.30 V against a 10 uA budget. The units' mismatch,
-about 0.5 % / sqrt(360 um2) per unit, gives an output sigma of about 1.4 mV.
+## Supervisor (cells/supervisor.spice)
 
-CT (a 10 x 10 um MIM, 0.2 pF) across the seven top units makes a zero that cancels the FB pole,
-which the 76 kOhm at FB forms with the units' parasitic and the amplifier's input capacitance at 4
-to 5 MHz. The global loop then keeps its phase at ff_cold's 1.6 MHz crossover. Equal time constants
-ask for
+The supervisor runs on VIN from a tenth of an NB unit (0.5 uA, an NMOS w = 4, l = 20 into a PMOS
+diode) and draws 5.45 uA from VIN at tt (supervisor bench). It has four comparators of one build:
+a 1 uA tail, a PMOS pair of 2 x (4/4) a side in weak inversion (two halves a side for a
+common-centroid quad, 2.5 to 3.5 mV input sigma over 8 dies), a long NMOS mirror (2 x 2/8) and a
+gain stage whose output swings 0 to VIN and is high while not good.
 
-    CT 7R = Cpar_FB (4R || 7R),   Cpar_FB about 0.35 pF,   so CT about 0.13 pF
+| comparator | sensed | threshold | hysteresis |
+|---|---|---|---|
+| VIN lockout | 39 units w = 0.35 l = 160 from VIN (0.8 uA at 5 V), tap 12 units up | rising 38/11 VREF = 4.15 V | MHV shorts the bottom unit while not good: falling 39/12 VREF = 3.90 V |
+| VDD18 reset | 25 units w = 0.35 l = 130 from VDD18 (0.55 uA), tap 24 units up | release 6/5 VREF = 1.44 V | MHD shorts the bottom 19 units while not good: asserted at 25/24 VREF = 1.25 V |
+| rail low | RAILLO | RAILOK rises at VOUT = 3.046 V | MHW switches 0.12 uA out of the mirror while good: about 35 mV lower |
+| rail high | RAILHI | RAILOK falls at VOUT = 3.60 V | none needed |
 
-and 0.2 pF adds a little phase. FB runs about 100 um to the amplifier (10 fF).
+VREF-present is an NMOS (w = 0.42, l = 4) with its gate on VREF against a 0.1 uA load, so its
+trip is a threshold (0.85 to 1.04 V over the corners), not a ratio to VREF. It is ANDed into VINOK
+and into PORB, and its fall clears PORB's delay at once.
+
+PORB is released through a delay: 0.1 uA charges a 0.2 pF MIM (DL), and either the VDD18 or the
+VREF comparator going bad empties it at once, so PORB asserts at once and releases 2.8 to 4.3 us
+after both are good. A VIN-side inverter of DL (DLH) holds PORB low even while VDD18 is too low to
+drive its own gates.
+
+ABS, on VDD18, is high while VIN is under about 3 V (sensed on the lockout's tap) or IBIAS is
+absent. Two 0.42/20 PMOS pull it up (0.1 uA), an NMOS on the lockout tap in series with one NB unit
+pulls it down, and CAB (50 fF to VDD18) lifts it with a VDD18 ramp faster than the weak pull-up.
+Each output is a NOR on VDD18 of its VIN-side "not good" nodes and ABS (VINOK of the lockout and
+VREF-present, RAILOK of the two rail comparators, PORB of DLH), so every output is low while VIN or
+IBIAS is absent.
+
+## Soft start (cells/softstart.spice) and the rail off until trimmed
+
+While CALB_HV is low (reset, wait, calibration, lockout, and with VDD18 absent) the off clamp in fvf
+(XMOFF, PMOS w = 1, l = 0.5) holds X at VIN, so MP is off, and the discharge NMOS (XMDIS, w = 1,
+l = 1, gate on CAL_HV) empties the rail. Without XMDIS the rail rose to 0.83 V (tt) during a 1 us
+VIN ramp, because X lags VIN by a threshold until the clamps conduct, and the divider alone needed
+about 15 us to empty it. XMOFF is kept small because its gate kicks X as it turns on: the rail
+jumps 28 mV at W/L 2 and 48 mV at W/L 4 when it is turned off (seq bench, ss_cold, case 8).
+
+softstart holds C_SS (a 29 x 29 um MIM, 1.7 pF) at VSS while CAL_HV is high. When CAL_HV falls,
+one copy of a 0.5 uA bias (ten NB units in series feeding a PMOS diode w = 2, l = 4) charges it at
+0.3 V/us. A small OTA (1 uA tail, PMOS pair w = 4, l = 2 in its own well, about 9 uS each) compares
+VSET with the ramp. Its ramp-side current feeds a diode NMOS (w = 1, l = 1) mirrored 20-fold into
+the sink on VSET (w = 20, l = 1), and a matching diode sits on the VSET-side drain so that the two
+drains see equal voltages. VSET (Cg) is the loop's only dominant node, and the clamp crosses over at
+1.9 to 3.6 MHz with 80 to 84 deg (loop bench, ramp held at 1.0 V). The sink beats the amplifier's
+largest source current (7.1 to 11.2 uA) at equal gates. At DONE the rail jumps to the FVF's floor
+(VSET + Vsg(MC), 1.25 to 1.46 V), follows the ramp, and the amplifier takes over as the ramp passes
+about 2.1 V. Once the ramp is past, the sink's leakage at 125 C is 0.26 nA, 17 uV at the rail.
+softstart draws about 1.2 uA from VIN at tt.
+
+When CAL_HV falls at DONE, the rail, still at 0 V, dips to -89 mV for a few nanoseconds (whole bench,
+tt) as the switch drives change, before it jumps to the floor.
 
 ## Level shifters (cells/lvlshift.spice)
 
@@ -297,127 +349,102 @@ once. With VDD18 present MDN holds D. A 1 V per 100 ns edge on VIN injects 0.5 u
 With VDD18 present the chain's current (Vsg = VIN - VDD18) is the cell's only static current from
 VIN in run, 0.08 to 0.41 uA over the four corners at 4.3 to 5.7 V against a 1 uA budget (note 9).
 
-## Calibration logic (rtl/)
+## Calibration and power-good logic (rtl/)
 
-sar_trim is a 6-bit successive-approximation search in 1.8 V logic on sky130_fd_sc_hd, clocked at
-100 kHz.
+ctrl (rtl/ctrl.sv) is the top of the logic, in 1.8 V logic on sky130_fd_sc_hd at 100 kHz. It holds
+the reset synchronizer, the EN and VINOK sample flops, the run flop that drives CAL, and PGOOD's
+qualification, around sar_trim (rtl/sar_trim.sv), the 6-bit search.
 
 | pin | direction | function |
 |---|---|---|
 | clk | input | 100 kHz clock |
-| en | input | calibration enable, sampled on clk |
+| en | input | calibration enable, sampled on clk, acted on after two equal samples |
 | cmp | input | 1 while AOUT is above the comparator's trip |
-| trim[5:0] | output | trim code, binary |
-| trim_n[5:0] | output | its complement, for the DAC's complementary switches |
-| cal | output | 1 in reset and during the search, both amplifier inputs on VREF |
-| done | output | 1 once bit 0 is decided, the amplifier closes the loop |
+| vinok | input | VIN above the lockout and VREF present, from the supervisor |
+| railok | input | VOUT inside the window, from the supervisor |
+| porb | input | asynchronous reset, low while VDD18, VREF, VIN or IBIAS is not good |
+| trim[5:0], trim_n[5:0] | output | trim code and its complement |
+| cal | output | 1 in reset, wait, calibration and lockout: the rail is off |
+| done | output | 1 once bit 0 is decided |
+| pgood | output | the rail is regulating inside its window |
 | KEEP_IF | parameter | the trial bit stays if cmp == KEEP_IF, 0 for the ea's DAC |
 
-**Operating condition.** EN must be held low for at least three rising CLK edges after VIN, VDD18,
-VREF, IBIAS and CLK are valid. The logic has no reset pin and its registers have no initial
-values, so the state becomes known only through those samples. Edges 1 and 2 fill the two-sample
-filter and edge 3 loads the reset state.
+| mode | condition | CAL | rail | PGOOD |
+|---|---|---|---|---|
+| reset | PORB low | 1 | off | 0 |
+| wait | EN or VINOK not yet seen high twice | 1 | off | 0 |
+| cal | SAR running | 1 | off | 0 |
+| ramp | DONE, VINOK seen high twice | 0 | rises under the soft start | 0 |
+| good | RAILOK and VINOK seen high on two edges after the ramp starts | 0 | 3.30 V | 1 |
+| lockout | DONE, VINOK seen low | 1, code kept | off | 0 |
+| fault | DONE, RAILOK low | 0 | current-limited | 0 |
 
-Every rising edge shifts EN into en_s1 and en_s1 into en_s2, so at an edge the state sees the
-samples of the two edges before. The logic acts on EN only when the two agree, so a runt shorter
-than a clock period, which one edge at most can catch, changes nothing. There is no asynchronous
-reset from EN. A runt low caught by edge 1 or 2 after EN rises only means that EN has not yet been
-seen high twice, and the search starts one or two edges later.
+PORB clears every flop asynchronously. The SAR and the run flop are released through two flops on
+CLK, while the EN and VINOK sample flops are released by PORB itself and sample from the first edge.
+With EN tied to VDD18 the search therefore starts at the third edge after PORB and DONE comes at the
+eighth. EN acts only through two equal samples, so a runt shorter than a period does nothing. VINOK
+seen low before DONE re-arms the search, and after DONE it sets CAL with the code kept, so the rail
+ramps again under the soft start when VINOK returns, with no new calibration. A fall of VREF-present
+pulls PORB low and re-arms everything. CAL comes from the run flop, which takes DONE's next value
+(sar_trim's last output), so CAL falls at the DONE edge and can't glitch when DONE and the VINOK
+samples change at one edge. PGOOD is good_s2 AND run AND RAILOK AND VINOK. A fall of RAILOK or VINOK
+clears good_s1 and good_s2 asynchronously, so a dip between two edges still costs two fresh edges.
 
-| samples | action |
+| rising edge after PORB (EN high) or after EN is first seen high | event |
 |---|---|
-| both low | the reset state from any state (cal = 1, done = 0, trim = 100000, bit 5's trial), so EN low again re-arms the calibration |
-| both high | the search starts from the reset state, and once started it runs to done whatever a single sample says |
-
-| rising edge after EN rises | event |
-|---|---|
-| 1 and 2 | the two high samples |
+| 1 and 2 | the two high samples of EN and VINOK |
 | 3 | bit 5 decided |
-| 4 to 8 | bits 4 to 0 decided |
-| 8 | done rises and cal falls |
+| 4 to 8 | bits 4 to 0 decided, DONE and CAL's fall at 8 |
+| 10 | PGOOD, once RAILOK is high |
 
-At 100 kHz the search takes at most 80 us. CMP is sampled at the edge that decides a bit, a whole
-clock period after that bit's trial code reached TRIM. Bit 5's trial is the reset code, which is on
-TRIM before EN rises. After done the code holds until EN is seen low twice.
+CMP is sampled at the edge that decides a bit, a whole clock period after that bit's trial code
+reached TRIM. cmp = 1 means that AOUT is high in cal. KEEP_IF = 0 suits the ea's DAC, whose higher
+code raises AOUT.
 
-cmp = 1 means that AOUT is high in cal, above the comparator's trip. KEEP_IF = 1 suits a DAC whose
-higher code moves AOUT down, since the trial bit then stays while AOUT is still high. KEEP_IF = 0
-suits the opposite sign, which is the ea's (a higher code raises AOUT), so 0 is the default. The
-logic is the same for either.
+### Co-simulation (rtl/ctrl_cosim.sv, rtl/ctrl_io.spice)
 
-### Co-simulation (rtl/sar_trim_cosim.sv, rtl/sar_trim_io.spice)
+The benches run the logic in Icarus under ngspice's XSPICE d_cosim. The wrapper has one input vector
+(din[12:0] = clk, en, cmp, vinok, railok, porb, wake, wcode[5:0]) and one output vector
+(dout[14:0] = trim, trim_n, cal, done, pgood), because d_cosim takes the first pin of a vector as
+its most significant bit.
 
-The benches run the logic in Icarus under ngspice's XSPICE d_cosim. The wrapper sar_trim_cosim has
-one input vector and one output vector, because d_cosim takes the first pin of a vector as its most
-significant bit and the pin order is then fixed.
+At 1 ns the wrapper does one of two things:
 
-| din bit | pin | dout bit | pin |
-|---|---|---|---|
-| 9 | CLK | 13 to 8 | TRIM5 to TRIM0 |
-| 8 | EN | 7 to 2 | TRIMB5 to TRIMB0 |
-| 7 | CMP | 1 | CAL |
-| 6 | WAKE | 0 | DONE |
-| 5 to 0 | WCODE5 to WCODE0 | | |
+- With PORB high and WAKE high it puts the logic in the ramp mode with code WCODE (a state that
+  silicon could wake in without a reset). The short bench uses this to start in the good state.
+- With PORB low it applies PORB's reset there. A PORB that is low from time 0 gives Icarus no falling
+  edge, so without this the flops would stay unknown until the first clock edge, unlike silicon's
+  level-sensitive reset.
 
-WAKE and WCODE are for benches only. With WAKE high at 1 ns the wrapper puts u_sar in a state that
-silicon may power up in (done = 1, code WCODE, both EN samples high, which holds that state
-longest). rtl/sar_trim_io.spice ties them low, so every bench but seq starts the logic with no
-initial value, as sar_trim.sv itself has none. `make rtl` builds the model
-(build/rtl/sar_trim_cosim.vvp), and you can set the opposite DAC sign at build time with
--Psar_trim_cosim.KEEP_IF=1.
-
-sar_trim_io puts the kit's hd cells at transistor level on every pin that an analog block or a bench
-drives or reads, so that no bridge drives a transistor gate of an analog block and the bench's
-sources see real gate loads:
-
-- CLK, EN and CMP pass through buf_1 cells and adc_bridges into d_cosim.
-- VSS reaches the wrapper's wake pins through an adc_bridge.
-- TRIM0 to TRIM5, TRIMB0 to TRIMB5 and CAL leave through dac_bridges and buf_2 cells.
-- DONE leaves through a dac_bridge and is only observed.
-
-The bridges take their levels from the parameter vlogic. The last 17 ports of sar_trim_pins are the
-logic's digital pins, so that a bench can drive the wake pins (benches/seq.sp).
+ctrl_io puts the kit's hd cells at transistor level on every pin (buf_1 on the six inputs, buf_2 on
+TRIM, TRIMB, CAL and PGOOD), with one bridge threshold at vlogic/2. ctrl_woken, in the same file,
+exposes the wake pins to the benches. A co-simulated logic can't be run twice in one ngspice deck
+("This VVP simulation has already run"), so every deck that holds it runs a single transient.
 
 ### Logic bench and flow
 
-tb/sar_tb.sv runs two instances side by side from one CLK and EN. dut_a has KEEP_IF = 1 on an
-amplifier whose DAC moves AOUT down as the code rises, and dut_b has KEEP_IF = 0 on one that moves
-AOUT up. The behavioural amplifier leaves a residual offset r = vos - (code - 31.5) STEP (dut_a), or
-its negative (dut_b), and reads high while r is positive. Its output needs 0.9 of a period to settle
-after a code change and shows the wrong side until then, so a decision taken earlier than a period
-after its trial code fails. A SAR on a monotonic comparator ends on the number of codes 1 to 63 at
-which it keeps the trial bit, and the bench counts those from the amplifier's function,
-independently of the search.
+tb/sar_tb.sv runs two instances of ctrl side by side, dut_a with KEEP_IF = 1 on an amplifier whose
+DAC moves AOUT down as the code rises and dut_b with KEEP_IF = 0 on one that moves it up. The
+behavioural amplifier needs 0.9 of a period to settle after a code change and shows the wrong side
+until then, so a decision taken a period too early fails. It checks the search over offsets across
+and beyond the trim range, EN runts in every state, re-arms, PORB asserted in every mode with every
+output known and in its reset state, EN tied high with a CLK edge just before PORB rises (DONE at
+the eighth edge), VINOK falling in calibration and after DONE, RAILOK pulses shorter and longer
+than a period (a 3 us pulse between edges holds PGOOD low for two more edges) and PGOOD's
+asynchronous fall. `bash tb/run_sar.sh` prints "failures = N" and "unknowns = N" and fails if the
+build or the run fails or a line is missing.
 
-Each of these misses adds one to failures:
-
-- a register known at time 0, or an output known before the third en-low edge
-- a reset state other than trim = 100000, trim_n = 011111, cal = 1 and done = 0 after three en-low
-  edges
-- a wrong code after any of edges 1 to 8 after EN rises, done before edge 8 or cal not falling
-  with it, or a wrong final code, over offsets across and beyond the trim range with both signs and
-  the exact decision boundaries
-- any change from an EN runt low in the search or after done, or from a runt high in the reset
-  state
-- a re-arm (EN low for two samples) that reaches the reset state before or after the third edge,
-  from done and from mid-search, or a next calibration that misses its own code.
-
-The reset test counts x or z bits over every output of both instances after the three en-low edges
-at power-up and at each return to the reset state (unknowns). `bash tb/run_sar.sh` prints exactly
-the two lines "failures = N" and "unknowns = N" and fails if the build or the run fails or a line is
-missing. The bench's own log stays in build/logic/tb/.
-
-`bash flow/run_flow.sh` takes sar_trim through the kit's stock OpenROAD flow (sky130hd) and times
-the routed layout with its extracted parasitics at the slowest hd view (ss, -40 C, 1.60 V) and the
-fastest (ff, 100 C, 1.95 V), with 5 % derates and a 10 ns clock.
+`bash flow/run_flow.sh` takes ctrl through the kit's stock OpenROAD flow (sky130hd) and times the
+routed layout with its extracted parasitics at the slowest hd view (ss, -40 C, 1.60 V) and the
+fastest (ff, 100 C, 1.95 V), with 5 % derates and a 10 ns clock. PORB, VINOK and RAILOK are
+asynchronous inputs (false paths), and the synchronizer's release is timed for recovery and
+removal.
 
 | figure | meaning |
 |---|---|
 | setup_slack_ns | worst setup slack over both views |
 | hold_slack_ns | worst hold slack over both views |
 | route_violations | violations left by detailed routing |
-
-A missing, repeated or non-finite figure fails the run.
 
 ## Comparator settling
 
@@ -673,61 +700,32 @@ the lvlshift bench's stimulus. It writes lvlshift_delay.csv and lvlshift_delay.p
 worst corner of each path at each load. The measurements (sizing/measure.py) raise on an empty,
 non-finite, unequal or non-monotonic input, so a garbled table fails.
 
-## Logic woken in a set state (seq cases 6 to 15)
+## Power sequences (benches/seq.sp)
 
-The logic has no reset pin and no initial values, so silicon can wake it in any state, for example
-with DONE = 1 and code 111111 (the highest rail) or DONE = 1 and code 000000. The seq bench
-(benches/seq.sp) starts from all nodes discharged and runs each of its five power sequences three
-times. Cases 1 to 5 start the logic with no initial value, as in every other bench, cases 6 to 10
-wake it with DONE = 1 and code 111111, and cases 11 to 15 wake it with DONE = 1 and code 000000,
-both EN samples high. The woken state is a bench-only preload. The co-simulation wrapper
-(rtl/sar_trim_cosim.sv) has wake pins that put u_sar in that state at 1 ns, rtl/sar_trim_io.spice
-ties them low for every other bench, and rtl/sar_trim.sv, the only file that the Icarus bench and
-the flow read, is unchanged. With EN low the logic leaves the woken state at the third rising CLK
-edge after VDD18, and with EN high it keeps it.
+The seq bench starts from all nodes discharged (uic) and runs 23 cases. The supervisor's flags and
+the logic's PGOOD are written to seq.txt, and benches/pgood.py reads them.
 
-| sequence | VIN | VDD18, VREF and IBIAS | EN |
-|---|---|---|---|
-| 1 | first, 0 to vdd in 1 us | at 100 us | low |
-| 2 | first, 0 to vdd in 10 us | at 100 us | tied to VDD18 |
-| 3 | first, 0 to vdd in 100 us | at 100 us, while VIN still ramps | low |
-| 4 | at 100 us, 0 to vdd in 10 us | first | low |
-| 5 | at 100 us, 0 to vdd in 1 us | first | tied to VDD18 |
-
-IBIAS is drawn from VIN as in every bench, so before VIN it flows from VIN's source at 0 V. The
-bench prints peak_v (the highest output over the run), vout_end_v (the output at the end), case, and
-the logic's DONE and code 0.5 us after VDD18 is valid, before its first clock edge (woken_done,
-woken_code).
-
-Highest output (peak_v, V) from `signoff sim signoff/ldo.toml seq --corner CORNER --samples 0` on
-the schematic. Cases 1 to 5 were run at tt and ff_cold only, and the row seq_peak (at most 3.6 V)
-now lists all fifteen.
-
-| case | sequence | logic at power-up | tt | ss_hot | ss_cold | ff_cold |
+| case | VIN | VDD18 | VREF | IBIAS | EN | load |
 |---|---|---|---|---|---|---|
-| 1 | VIN first (1 us), EN low | no initial value | 3.2990 | | | 3.2988 |
-| 2 | VIN first (10 us), EN high | no initial value | 3.2989 | | | 3.2987 |
-| 3 | VIN first (100 us), EN low | no initial value | 3.2990 | | | 3.2988 |
-| 4 | VDD18, IBIAS first, EN low | no initial value | 1.2977 | | | 1.3545 |
-| 5 | VDD18, IBIAS first, EN high | no initial value | 3.2989 | | | 3.2987 |
-| 6 | as 1 | DONE, 111111 | 3.3450 | 3.3443 | 3.3448 | 3.3448 |
-| 7 | as 2 | DONE, 111111 | 3.3449 | 3.3443 | 3.3448 | 3.3447 |
-| 8 | as 3 | DONE, 111111 | 3.3450 | 3.3443 | 3.3448 | 3.3448 |
-| 9 | as 4 | DONE, 111111 | 1.2977 | 1.2152 | 1.3971 | 1.3546 |
-| 10 | as 5 | DONE, 111111 | 3.3449 | 3.3443 | 3.3448 | 3.3447 |
-| 11 | as 1 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
-| 12 | as 2 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
-| 13 | as 3 | DONE, 000000 | 3.3013 | 3.2983 | 3.3018 | 3.3016 |
-| 14 | as 4 | DONE, 000000 | 1.2977 | 1.2152 | 1.3971 | 1.3545 |
-| 15 | as 5 | DONE, 000000 | 3.3013 | 3.2981 | 3.3018 | 3.3016 |
+| 1, 6, 11 | first, 1 us | at 100 us | with VDD18 | with VDD18 | low | none |
+| 2, 7, 12 | first, 10 us | at 100 us | with VDD18 | with VDD18 | high at 100 us | none |
+| 3, 8, 13 | first, 100 us | at 100 us | with VDD18 | with VDD18 | low | none |
+| 4, 9, 14 | at 100 us, 10 us | first | with VDD18 | with VDD18 | low | none |
+| 5, 10, 15 | at 100 us, 1 us | first | with VDD18 | with VDD18 | high | none |
+| 16 | first | at 100 us | first | first | tied to VDD18 | 400 uA |
+| 17 | 0 to vdd over 1 ms | first | first | first | high | 400 uA |
+| 18 | first, then 3.5 V for 50 us at 180 us | first | first | first | high | 400 uA |
+| 19 | first | first, then 0.8 V for 20 us at 180 us | first | first | high | 400 uA |
+| 20 | first | first | 0 V | first | high | 400 uA |
+| 21 | first | at 100 us | with VDD18 | with VDD18 | tied to VDD18 | 400 uA |
+| 22 | first | first | at 100 us | first | high | 400 uA |
+| 23 | first | first | first | absent | high | 400 uA |
 
-With VIN first and EN low, the woken code drives the rail from the moment VDD18 is valid until the
-logic resets at its third rising CLK edge (123 us), and the rail then parks. With EN high the logic
-keeps the woken code, so the rail stays at 3.345 V (111111) or 3.253 V (000000), which is the
-stated limit of EN rising before the supplies are valid. With VDD18 and IBIAS first and EN low, the
-reset comes before VIN and the rail never leaves the parked level. For code 000000 the peak is the
-start-up overshoot as the rail leaves the parked level (3.301 V at 102.8 us at tt), not its final
-level.
+Cases 6 to 10 and 11 to 15 repeat 1 to 5 with a wake request for DONE = 1 and code 111111 or
+000000. The logic takes it only if PORB reads high at 1 ns, which it can't while PORB follows
+VDD18, so these cases now run as 1 to 5. Silicon can't hold a woken state while its reset is
+asserted either. The load in cases 16 to 23 is an NMOS mirror, so it stops drawing at 0 V while the
+rail is off (an ideal current sink would pull the rail below VSS).
 
 ## Device stress
 
@@ -1020,3 +1018,36 @@ ea.
     needed dynamic gmin stepping at every point. The sweeps now step 50 mV, and the deck takes 12 s.
 32. **A `>` in an ngspice control line is an output redirect**, so the residual deck's SAR
     decisions failed with "ambiguous output redirect". The comparisons use `gt`.
+
+### Supervisor, soft start and power good (cells/supervisor.spice, cells/softstart.spice, rtl/ctrl.sv)
+
+- **PORB rose while IBIAS came up with VDD18.** At ss_hot PORB rose at VDD18 = 0.65 V, because the
+  NOR's "not ready" input was a current-loaded node that sits at 0 V until the bias settles. Fix:
+  the NOR takes DLH, a VIN-side inverter of the delay node, which is low by default.
+- **Outputs read good at VIN under 1 V.** On a 1 us VIN ramp VINOK rose at VIN = 0.9 V, because the
+  VIN-side "not good" nodes can't be high on so low a supply. Fix: ABS senses VIN on the lockout's
+  tap, so it holds every output low until VIN is near 3 V.
+- **PORB pulsed on a fast VDD18 ramp with VIN absent.** In seq cases 4, 5 and 17 PORB reached
+  1.28 V at VDD18 = 1.46 V and the logic saw a PORB edge at VDD18 = 1.33 V and VREF = 0.88 V,
+  because ABS's 0.1 uA pull-up lags a 1 us ramp. Fix: CAB, 50 fF from VDD18 to ABS.
+- **The soft start was too slow.** With C_SS at 2.2 pF, DONE to settled was 17.5 us at ss_hot,
+  close to the 20 us limit. Fix: 1.7 pF, so tt sits near 8.8 us inside a 2.1:1 corner spread.
+- **Double injection reads 0 at softstart's VSET port.** softstart senses and sinks on one port,
+  so both sides of the probe are one-ports and the current ratio is the reciprocal of the voltage
+  ratio. Fix: the clamp's margin uses the voltage ratio, which is the exact loop gain there.
+- **The clamp sat 23 to 39 mV off the ramp.** The pair's two drains saw different voltages. Fix: a
+  matching diode on the VSET-side drain and a 20-unit sink, leaving -31 to +14 mV over the corners.
+- **The rail jumped when turned off.** A W/L 4 off clamp kicked X and lifted the rail 48 mV. Fix:
+  W/L 2 (28 mV).
+- **The rail stayed up after a fast VIN ramp.** X lags VIN by a threshold until the clamps conduct,
+  so MP charged the rail to 0.83 V (tt) and the divider needed 15 us to empty it. Fix: XMDIS on
+  CAL_HV; the rail before DONE is then under 0.5 mV.
+- **The co-simulated logic stayed unknown under a PORB low from time 0.** Icarus sees no falling
+  edge, so the flops waited for the first clock edge. Fix: the wrapper applies PORB's reset at 1 ns.
+- **A second transient in one deck stops the co-simulation.** Icarus reports "This VVP simulation
+  has already run". Fix: the short bench reads the 1.2 mA load in the same run, after the short.
+- **The synthesis front end refused a combined reset.** `if (!rst_n || arm)` in a process with an
+  asynchronous reset can't be matched to its event list. Fix: the reset and the re-arm are separate
+  branches.
+- **CAL would have fallen a period after DONE.** Fix: sar_trim exports `last`, and the run flop
+  takes DONE's next value.
