@@ -79,8 +79,10 @@ Review of the plan
        CAL and DONE stay unknown and silicon could wake as done with any code.
      - high
      - EN low for at least three rising CLK edges after the supplies are valid (operating
-       condition), no initial values in the RTL, the whole bench raises EN at 25 us.
-     - en_after_reset_edges; logic_reset.
+       condition), no initial values in the RTL. Superseded by the supervisor's PORB, an
+       asynchronous reset of every flop, so EN may now be tied to VDD18.
+     - logic_reset (PORB asserted in every mode); cal_en_tied; en_after_reset_edges still holds
+       in the whole bench.
    * - P2
      - A weak pull-up could not hold the pass gate off on a VIN ramp without IBIAS (rail near 4 V).
      - high
@@ -152,8 +154,9 @@ Review of the first whole regulator
      - Re-arm parks the rail for about 80 us with the load attached, and calibration time follows
        the clock, unstated.
      - low
-     - Stated in the README's operating conditions.
-     - README.
+     - Stated in the README's operating conditions. With the supervisor the rail is off, not
+       parked, during a re-arm (about 100 us).
+     - README, datasheet.
 
 Review of the overload change
 -----------------------------

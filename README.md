@@ -123,7 +123,7 @@ one short column beside the mirror (5.0 fF of extracted coupling).
 - `make test` passes the tests: pytest on the project's measurements, then `signoff run` on each
   configuration in signoff/ (this is what CI runs, through `.ci/run`).
 
-Other targets: `make rtl` (build/rtl/sar_trim_cosim.vvp), `make gds` (build/gds/ea.gds), `make
+Other targets: `make rtl` (build/rtl/ctrl_cosim.vvp), `make startup-curve` (doc/startup.png), `make gds` (build/gds/ea.gds), `make
 sizing` (gm/ID, ID/W, gm/gds and fT tables of both 5 V devices at the four corners, and the level
 shifter's delay against load, in build/sizing/), `make crossings` (doc/crossings.md), and the
 records outside CI, `make psrr`, `make residual`, `make drift`, `make noise` and `make datasheet`.

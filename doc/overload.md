@@ -155,6 +155,10 @@ from 0.16 / 0.15 mV to 0.17 / 0.16 mV.
 
 ### Calibration's parked rail and start-up into a load
 
+This section describes the circuit before the supervisor. The rail is now off during calibration
+(the off clamp holds X at VIN and the discharge device empties the rail), and it starts from the
+FVF's floor under the soft start.
+
 While the logic calibrates, Mpd holds VSET at 0 V and VOUT parks at Vsg(MC). The sense current is
 far under its threshold there, so the pull-down and the injection stay off. In a variant of the whole
 bench with 800 uA drawn from power-up (exploration, not kept), VSET stayed under 0.3 uV while parked,
