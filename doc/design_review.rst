@@ -326,3 +326,9 @@ Review of the supervisor plan
      - A fall of RAILOK or VINOK clears the qualification flops asynchronously.
      - sar bench (a 3 us RAILOK pulse between edges), short (short_pgood).
 
+   * - D1
+     - While VIN is low and IBIAS flows, the rail follows VIN part way; the EN-tied calibration time
+       named no starting point.
+     - low
+     - Both stated; the time counts from VDD18 at 1.62 V.
+     - Documents; rail_off and cal_en_tied conditions.

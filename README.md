@@ -6,8 +6,8 @@ keys on and off in bursts: 400 to 800 uA, only 10 pF on the rail, -40 to 125 C. 
 flipped-voltage-follower (FVF) stage with a fast local loop drives the pass gate; a PMOS-input
 folded-cascode error amplifier sets the DC value through a slower global loop; a 6-bit SAR trims
 the amplifier's offset at power-up, with the amplifier itself as the comparator. A supervisor (VIN
-lockout, VDD18 reset, VREF-present detector and a rail window) and a soft start keep the rail off
-until it is trimmed, ramp it up, and give the driver a power-good flag, PGOOD.
+lockout, VDD18 reset, VREF-present detector and a rail window) and a soft start ramp the rail up
+once it is trimmed and give the driver a power-good flag, PGOOD, that stays low until then.
 
 ```
  VIN ─┬──────────────────────────────┬─────────────────────────────────────────┐
@@ -64,8 +64,8 @@ Power good, soft start and the supervisor, the project's own rows from the same 
 | EN to PGOOD (en_to_pgood) | <= 130 us | 108.0 us | ss_hot | whole |
 | output at PGOOD's rising edge (vout_at_pgood) | 3.30 V +- 25 mV | 3.2957 to 3.3001 V | 8 dies, 4 corners | whole |
 | PGOOD high with the output under 2.92 V or over 3.65 V past 5 us (pgood_window) | 0 | 0 | 8 dies, 4 corners | whole |
-| calibration with EN tied to VDD18, ten clock phases (cal_en_tied) | <= 100 us | 84.0 us | ss_cold | whole |
-| rail before DONE, from 10 us after the supplies start (rail_off) | <= 0.1 V | 0.43 mV | ss_hot | whole |
+| calibration with EN tied to VDD18, from VDD18 at 1.62 V, ten clock phases (cal_en_tied) | <= 100 us | 84.0 us | ss_cold | whole |
+| rail before DONE, supplies rising in 1 us, from 10 us after they start; on a slower VIN rise the row fails, as the rail follows VIN while VIN is low (rail_off) | <= 0.1 V | 0.43 mV | ss_hot | whole |
 | soft-start ramp 10-90 % / floor to within 25 mV (ramp_rise, ramp_settle) | 3 to 15 us / 5 to 15 us | 4.5 to 9.6 us / 6.0 to 13.2 us | ff_cold, ss_hot | whole |
 | dip in the ramp / peak at the hand-over (ramp_dip, handover_peak) | <= 10 mV / <= 3.35 V | 0 mV / 3.298 V | all | whole |
 | soft-start clamp margin at mid-ramp (pm_clamp) | >= 45 deg | 80.3 deg | ss_cold | loop |
@@ -190,8 +190,10 @@ and was not rerun with them.
 - The supplies may come up in any order, and EN may be tied to VDD18. PORB holds the logic in
   reset until VDD18 is above its release threshold and VREF is present, and calibration starts
   once EN and VINOK have each been seen high on two clock edges.
-- Calibration takes 8 rising CLK edges (78 us at 100 kHz), so its time follows the clock. The rail
-  is off (0 V) until DONE, then ramps under the soft start, and PGOOD rises two clock edges after
+- Calibration takes 8 rising CLK edges (78 us at 100 kHz), so its time follows the clock. With EN
+  tied to VDD18 it counts from VDD18 reaching 1.62 V, so a slower VDD18 rise does not lengthen it.
+  The rail is off (0 V) until DONE once VIN has passed its low range (while VIN is low, the rail can
+  follow it part of the way), then ramps under the soft start, and PGOOD rises two clock edges after
   RAILOK.
 - EN low for two clock samples re-arms the calibration, and the rail is off for about 100 us with
   the load attached. A VIN dip under the lockout turns the rail off with the code kept; a VDD18 dip

@@ -86,11 +86,14 @@ Logic (rtl/ctrl.sv with rtl/sar_trim.sv, 1.8 V, kit hd cells):
 You may bring up VIN, VDD18, VREF, IBIAS and clk in any order, and you may tie en to VDD18. The
 supervisor holds the logic in reset (PORB low) until VDD18 is above its release threshold and VREF
 is present, and the logic waits until en and VINOK have each been seen high on two clock edges.
-Until the code is found the rail is off (0 V), with the load attached.
+Until the code is found the rail is off (0 V), with the load attached. This holds once VIN has
+passed its low range. While VIN is still low and IBIAS flows, the off clamp can't hold the pass
+device off, so the rail follows VIN part of the way up for as long as VIN stays low. It falls to 0 V
+as VIN rises further. PGOOD stays low.
 
 | mode | condition | CAL | rail | PGOOD |
 |---|---|---|---|---|
-| reset | PORB low: VDD18 under its threshold, VREF absent, or VIN or IBIAS absent | 1 | off, 0 V | 0 |
+| reset | PORB low: VDD18 under its threshold, VREF absent, or VIN or IBIAS absent | 1 | off | 0 |
 | wait | en or VINOK not yet seen high twice | 1 | off | 0 |
 | calibration | the SAR runs for 8 clock edges (78 us at 100 kHz) | 1 | off | 0 |
 | ramp | done and VINOK | 0 | jumps to about 1.3 V, then follows the soft start to 3.30 V | 0 |
@@ -100,11 +103,14 @@ Until the code is found the rail is off (0 V), with the load attached.
 
 The logic decides bit 5 at the third clock edge after en and VINOK are seen high (after PORB, with
 en tied to VDD18) and bits 4 to 0 at the following five, and done rises at the eighth, so the
-calibration time follows the clock. At done the rail jumps to the FVF's floor (1.25 to 1.46 V) and
-rises with the soft-start ramp at about 0.3 V/us, and PGOOD rises two clock edges after RAILOK, about
-20 us after done. PGOOD falls without waiting for the clock when RAILOK or VINOK falls, and returns
-only after two fresh clock edges. PGOOD reports the window, not the load-step accuracy: a legal
-load step that dips 60 mV leaves it high.
+calibration time follows the clock. With en tied to VDD18, and VIN, VREF and IBIAS already present,
+the calibration time counts from VDD18 reaching 1.62 V, the bottom of its range. The search starts
+at PORB's release, which comes at most PORB's delay after that point because the release threshold
+is 1.44 V, so a slower VDD18 rise does not lengthen the time. At done the rail jumps to the FVF's
+floor (1.25 to 1.46 V) and rises with the soft-start ramp at about 0.3 V/us, and PGOOD rises two
+clock edges after RAILOK, about 20 us after done. PGOOD falls without waiting for the clock when
+RAILOK or VINOK falls, and returns only after two fresh clock edges. PGOOD reports the window, not
+the load-step accuracy: a legal load step that dips 60 mV leaves it high.
 
 A VIN dip under the lockout turns the rail off and keeps the code, and the rail ramps again when
 VIN returns, with no new calibration. A VDD18 dip under the reset threshold, or a loss of VREF,
@@ -204,8 +210,8 @@ Netlist: "ea extracted" means the extracted layout of ea (capacitance only) with
 | start-up time | DONE to VOUT within 25 mV | 6.3611 (ff_cold) | 9.143 | 13.565 (ss_hot) | us | <= 20 | whole | ea extracted |
 | start-up peak | DONE to the first load edge | 3.2979 (ff_cold) | 3.298 | 3.298 (tt) | V | <= 3.6 | whole | ea extracted |
 | peak output over power sequences | 23 sequences, from all nodes discharged | - | 3.3121 | 3.3124 (ss_hot, case 18) | V | <= 3.6 | seq | ea extracted |
-| calibration time, EN tied to VDD18 | VDD18 to DONE, ten clock phases | 73.003 (tt, clkph=3.5e-06) | 73.003 to 82.003 | 84.004 (ss_cold, clkph=4.5e-06) | us | <= 100 | whole | ea extracted |
-| rail before DONE | from 10 us after the supplies start | 7e-05 (tt) | 7e-05 | 0.00043 (ss_hot) | V | <= 0.1 | whole | ea extracted |
+| calibration time, EN tied to VDD18 | VDD18 at 1.62 V to DONE, ten clock phases | 73.003 (tt, clkph=3.5e-06) | 73.003 to 82.003 | 84.004 (ss_cold, clkph=4.5e-06) | us | <= 100 | whole | ea extracted |
+| rail before DONE | supplies rising in 1 us, from 10 us after they start; on a slower VIN rise the row fails, as the rail follows VIN while VIN is low | 7e-05 (tt) | 7e-05 | 0.00043 (ss_hot) | V | <= 0.1 | whole | ea extracted |
 | soft-start ramp, 10 to 90 % | FVF floor to final value | 4.5379 (ff_cold) | 6.5116 | 9.5678 (ss_hot) | us | 3 to 15 | whole | ea extracted |
 | soft-start settling | floor to within 25 mV | 6.02 (ff_cold) | 8.7767 | 13.152 (ss_hot) | us | 5 to 15 | whole | ea extracted |
 | largest dip in the ramp | below the running maximum | 0 (tt) | 0 | 0 (tt) | mV | <= 10 | whole | ea extracted |

@@ -289,10 +289,12 @@ IBIAS is absent.
 
 While CALB_HV is low (reset, wait, calibration, lockout, and with VDD18 absent) the off clamp in fvf
 (XMOFF, PMOS w = 1, l = 0.5) holds X at VIN, so MP is off, and the discharge NMOS (XMDIS, w = 1,
-l = 1, gate on CAL_HV) empties the rail. Without XMDIS the rail rose to 0.83 V (tt) during a 1 us
-VIN ramp, because X lags VIN by a threshold until the clamps conduct, and the divider alone needed
-about 15 us to empty it. XMOFF is kept small because its gate kicks X as it turns on: the rail
-jumps 28 mV at W/L 2 and 48 mV at W/L 4 when it is turned off (seq bench, ss_cold, case 8).
+l = 1, gate on CAL_HV) empties the rail, once VIN has passed its low range. Below it, with the bias
+flowing, XMOFF's drive is only VIN, MN and MB pull X down, and the rail follows VIN part of the way.
+Without XMDIS the rail rose to 0.83 V (tt) during a 1 us VIN ramp, because X lags VIN by a threshold
+until the clamps conduct, and the divider alone needed about 15 us to empty it. XMOFF is kept small
+because its gate kicks X as it turns on: the rail jumps 28 mV at W/L 2 and 48 mV at W/L 4 when it is
+turned off (seq bench, ss_cold, case 8).
 
 softstart holds C_SS (a 29 x 29 um MIM, 1.7 pF) at VSS while CAL_HV is high. When CAL_HV falls,
 one copy of a 0.5 uA bias (ten NB units in series feeding a PMOS diode w = 2, l = 4) charges it at
