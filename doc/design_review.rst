@@ -325,7 +325,6 @@ Review of the supervisor plan
      - low
      - A fall of RAILOK or VINOK clears the qualification flops asynchronously.
      - sar bench (a 3 us RAILOK pulse between edges), short (short_pgood).
-
    * - D1
      - While VIN is low and IBIAS flows, the rail follows VIN part way; the EN-tied calibration time
        named no starting point.

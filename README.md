@@ -156,12 +156,13 @@ signoff/ea.toml end in SIGNOFF PASS, with every planted fault caught. signoff/pe
 items of the later light-load and drawing work (R10, R12 to R20 of the design review, and the
 blocks still to be drawn), none of which fails in the run.
 
-CI wall time: .ci/run on a clean clone with an empty HOME took 1153 s and 1516 s in two runs on 8 cores (pytest, the GDS,
+CI wall time: .ci/run on a clean clone with an empty HOME took 1252 s on this tree, and 1153 s and
+1516 s in two runs on the tree before it, on 8 cores (pytest, the GDS,
 and the sign-off runs of signoff/ea.toml and signoff/ldo.toml with their planted faults, the model
 bench included; .ci/run prints its own time on its last line). That is inside the 30 minutes CI aims
 at, but over the plan's 15-minute budget, because the seq bench's 23 cases (one of them 1.15 ms
 long) and the ten clock phases of the whole bench with EN tied to VDD18 run at every corner. The
-spec check of signoff/ldo.toml took 1050 s and 1406 s of them.
+spec check of signoff/ldo.toml took 1138 s of the 1252 s (1050 s and 1406 s in the earlier runs).
 
 Mismatch die k is the same die in the whole and the untrimmed benches, because the regulator is the
 first instance of both decks. Both print fvf's MC threshold shift (dvt_mc_mv), and the eight tt dies

@@ -289,8 +289,9 @@ IBIAS is absent.
 
 While CALB_HV is low (reset, wait, calibration, lockout, and with VDD18 absent) the off clamp in fvf
 (XMOFF, PMOS w = 1, l = 0.5) holds X at VIN, so MP is off, and the discharge NMOS (XMDIS, w = 1,
-l = 1, gate on CAL_HV) empties the rail, once VIN has passed its low range. Below it, with the bias
-flowing, XMOFF's drive is only VIN, MN and MB pull X down, and the rail follows VIN part of the way.
+l = 1, gate on CAL_HV) empties the rail, once VIN has passed its low range. While VIN is low and the
+bias flows, XMOFF's gate drive (VIN itself) is too small against MN and MB, X falls, and the rail
+follows VIN part of the way.
 Without XMDIS the rail rose to 0.83 V (tt) during a 1 us VIN ramp, because X lags VIN by a threshold
 until the clamps conduct, and the divider alone needed about 15 us to empty it. XMOFF is kept small
 because its gate kicks X as it turns on: the rail jumps 28 mV at W/L 2 and 48 mV at W/L 4 when it is
